@@ -4,12 +4,17 @@
 * Supplies, inputs and sense enable
 * ------------------------------------------------------------------------------
 * Both inputs sit near VDD, as the bitlines do after precharge. The input
-* differential is split evenly about a common mode 50 mV below VDD, so that
-* both inputs stay within 100 mV of VDD over the whole search.
+* differential is split evenly about a common mode common_drop below VDD,
+* 50 mV unless a row sets it, so that both inputs stay within 100 mV of VDD
+* over the whole search. A row that sets common_drop places the common mode
+* where the slice bench measured the data lines at the SAE edge.
+
+.param common_drop=0.05
+.csparam drop=common_drop
 
 VSUP  vpwr  0  {vdd}
-VINP  inp   0  {vdd-0.05}
-VINN  inn   0  {vdd-0.05}
+VINP  inp   0  {vdd-common_drop}
+VINN  inn   0  {vdd-common_drop}
 VSAE  sae   0  PULSE(0 {vdd} 1n 50p 50p 10n 20n)
 
 XDUT  inp inn sae out outb vpwr 0 senseamp
@@ -29,7 +34,7 @@ destroy all
 * input. The run ends 5 ns after sense enable rises. Each run's plot is
 * dropped, so the search's own vectors stay in the constants plot.
 
-let common   = $supply - 0.05
+let common   = $supply - drop
 let span     = 0.1
 let low      = -span
 let high     = span

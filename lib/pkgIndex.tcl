@@ -5,6 +5,7 @@
 package ifneeded maatilekit 0.1 [list apply {{dir} {
     source [file join $dir sizing.tcl]
     source [file join $dir spice.tcl]
+    source [file join $dir cycle.tcl]
     package provide maatilekit 0.1
 }} $dir]
 

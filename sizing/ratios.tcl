@@ -71,8 +71,10 @@ proc maatilekit::ratios::grid_up {value} {
 # temperatures of a process share one deck, because loading the models takes
 # most of the run. The run's own .spiceinit holds ngspice to one thread.
 
-proc maatilekit::ratios::processes {} {
-    namespace upvar ::maatilekit::spice points points
+proc maatilekit::ratios::processes {{points ""}} {
+    if {$points eq ""} {
+        set points $::maatilekit::spice::points
+    }
     set processes [dict create]
     foreach point $points {
         dict lappend processes [dict get $point process] $point
@@ -84,9 +86,9 @@ proc maatilekit::ratios::sweep_path {folder point} {
     return [file join $folder [dict get $point process] sweep_[dict get $point temp].txt]
 }
 
-proc maatilekit::ratios::sweep_deck {process sizes} {
+proc maatilekit::ratios::sweep_deck {process sizes {points ""}} {
     variable sweep
-    set points [dict get [processes] $process]
+    set points [dict get [processes $points] $process]
     set vdd    [dict get [lindex $points 0] vdd]
     foreach point $points {
         if {[dict get $point vdd] != $vdd} {

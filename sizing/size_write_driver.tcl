@@ -23,17 +23,19 @@ set options [maatilekit::sizing::arguments $argv sizing/size_write_driver.tcl]
 set folder [maatilekit::sizing::fresh [file normalize [dict get $options --folder]]]
 
 set status [catch {
+    set used [maatilekit::write_time::room [maatilekit::write_time::setting target_share] \
+        [maatilekit::write_time::setting agreement] [maatilekit::write_time::setting spread_cv]]
     set study     [maatilekit::write_time::study $root $folder]
     maatilekit::write_time::study_write [file join $folder study.txt] $study
     set agreement [maatilekit::write_time::agree $study]
     set choice    [maatilekit::write_time::choose $study [maatilekit::write_time::candidates]]
 
-    set output [maatilekit::spice::run \
-        [maatilekit::write_time::write_deck $root [dict get $choice wd_w]] \
-        [file join $folder transient]]
-    set simulated [maatilekit::write_time::simulated_ns $output]
-    maatilekit::write_time::confirm [dict get $choice time] $simulated
-    set summary [maatilekit::write_time::summary $study $choice $agreement $simulated]
+    set width     [dict get $choice wd_w]
+    set simulated [maatilekit::write_time::transients $root $folder $width]
+    dict for {name time} $simulated {
+        maatilekit::write_time::confirm [dict get $choice times $name] $time
+    }
+    set summary [maatilekit::write_time::summary $study $choice $agreement $simulated $used]
 } message]
 if {$status} {
     puts stderr "size_write_driver: $message"
@@ -48,4 +50,4 @@ maatilekit::sizing::save [file join $folder summary.txt] "$summary\n"
 # ------------------------------------------------------------------------------
 
 maatilekit::sizing::save [dict get $options --output] \
-    [maatilekit::write_time::sizing_text [maatilekit::write_time::sizes_of [dict get $choice wd_w]]]
+    [maatilekit::write_time::sizing_text [maatilekit::write_time::sizes_of $width]]

@@ -4,8 +4,16 @@
 
 namespace eval maatilekit::write_time {
 
-    # point of maatilekit::spice::points at which the write driver is sized
-    variable point_name ss_-40
+    # Points of the prediction: those of the specification, then the skewed
+    # processes at the low supply, which no sign-off corner covers and where
+    # a weak nfet meets a strong pull-up.
+    variable point_names {tt_-40 tt_125 ss_-40 ss_125 ff_-40 ff_125}
+    variable skewed {
+        {name sf_-40 process sf vdd 1.62 temp -40}
+        {name sf_125 process sf vdd 1.62 temp 125}
+        {name fs_-40 process fs vdd 1.62 temp -40}
+        {name fs_125 process fs vdd 1.62 temp 125}
+    }
 
     # fixed periphery sizes in um
     variable fixed {
@@ -14,10 +22,13 @@ namespace eval maatilekit::write_time {
         wd_l       0.15   wd_inv_nw  0.42   wd_inv_pw  0.84   wd_inv_l 0.15
     }
 
-    # write window, candidate grid, slice geometry and run counts
+    # Target, candidate grid, slice geometry, model and run settings. The
+    # spread is sigma over mean of the extracted write time under mismatch,
+    # 0.070 at fs and 125 C and 0.048 at ss and 125 C over 20 seeds each at
+    # 1.49 um, rounded up.
     variable settings {
-        window_ns        1.0
         target_share     0.5
+        spread_cv        0.08
         least_w          0.42
         most_w           3.0
         grid             0.01
@@ -27,16 +38,21 @@ namespace eval maatilekit::write_time {
         columns          4
         diffusion        0.27
         levels           16
-        intervals        8
+        stack_levels     32
         frequency        1e8
-        flip_step        0.002
+        body_levels      {0 0.1 0.2 0.3 0.4 0.5 0.6}
+        body_width_n     0.42
+        body_width_p     0.84
+        surface          0.8
+        step             1e-12
+        horizon          5e-9
         precharge_share  0.9
         agreement        0.30
-        jobs             2
+        jobs             6
     }
 
-    # Wiring capacitance of the lines in F, from the signoff extraction of
-    # bit_slice at ss (wd_w 0.47 um; worst column blb3 and data line DLB).
+    # Wiring capacitance of the lines in F, from signoff extract of bit_slice
+    # (wd_w 1.49 um; worst column blb3 and data line DLB).
     # The kit's metal 2 area and fringe values alone give 5.7 and 1.6 fF,
     # because they leave out the metal 3 word lines, the metal 1 rails and
     # select tracks that cross every line, and the data line's metal 3 track
@@ -44,7 +60,7 @@ namespace eval maatilekit::write_time {
     # write time.
     variable wiring {
         bitline   14.48e-15
-        dataline  11.94e-15
+        dataline  12.16e-15
     }
 }
 
@@ -57,17 +73,32 @@ proc maatilekit::write_time::setting {name} {
     return [dict get $settings $name]
 }
 
-proc maatilekit::write_time::sizing_point {} {
-    variable point_name
-    return [maatilekit::spice::point $point_name]
+proc maatilekit::write_time::points {} {
+    variable point_names
+    variable skewed
+    set list [lmap name $point_names {maatilekit::spice::point $name}]
+    return [concat $list $skewed]
 }
 
-proc maatilekit::write_time::vdd {} {
-    return [dict get [sizing_point] vdd]
+proc maatilekit::write_time::point {name} {
+    foreach point [points] {
+        if {[dict get $point name] eq $name} {
+            return $point
+        }
+    }
+    error "no prediction point named $name"
+}
+
+proc maatilekit::write_time::names {} {
+    return [lmap point [points] {dict get $point name}]
+}
+
+proc maatilekit::write_time::window_ns {} {
+    return [maatilekit::cycle::value write_window]
 }
 
 proc maatilekit::write_time::target_ns {} {
-    return [expr {[setting window_ns] * [setting target_share]}]
+    return [expr {[window_ns] * [setting target_share]}]
 }
 
 proc maatilekit::write_time::sizes_of {wd_w} {
@@ -75,14 +106,38 @@ proc maatilekit::write_time::sizes_of {wd_w} {
     return [dict merge $fixed [dict create wd_w $wd_w]]
 }
 
-proc maatilekit::write_time::level {index} {
-    return [expr {[vdd] * $index / double([setting levels])}]
+proc maatilekit::write_time::level {vdd index {count ""}} {
+    if {$count eq ""} {
+        set count [setting levels]
+    }
+    return [expr {$vdd * $index / double($count)}]
 }
 
 # Wiring capacitance of the bitline or the data line in F.
 proc maatilekit::write_time::wire {line} {
     variable wiring
     return [dict get $wiring $line]
+}
+
+# ------------------------------------------------------------------------------
+# Room in the window
+# ------------------------------------------------------------------------------
+# The extracted write time may lie up to the agreement above the prediction
+# before its sign-off row fails, and mismatch spreads it by spread_cv of its
+# mean. At the target both together must still end inside the window.
+
+proc maatilekit::write_time::room {share agreement cv} {
+    foreach {name value} [list share $share agreement $agreement cv $cv] {
+        if {![string is double -strict $value] || $value < 0} {
+            error "room: $name '$value' is not a number of at least zero"
+        }
+    }
+    set used [expr {$share * (1 + $agreement) * (1 + 3 * $cv)}]
+    if {$used > 1.0} {
+        error [format "target share %.3f with %.0f %% agreement and %.3f spread fills %.1f %%\
+            of the write window" $share [expr {100 * $agreement}] $cv [expr {100 * $used}]]
+    }
+    return $used
 }
 
 # ------------------------------------------------------------------------------
@@ -143,6 +198,18 @@ proc maatilekit::write_time::sense_gate_area {root} {
     }
     return [expr {$fingers * [maatilekit::sizing::value $sizes sa_in_w]
         * [maatilekit::sizing::value $sizes sa_in_l]}]
+}
+
+# Bitcell sizes as the ratio study names them.
+proc maatilekit::write_time::cell_sizes {root} {
+    set sizes [maatilekit::sizing::read [file join $root cells sizing.spice]]
+    set cell [dict create]
+    foreach name {pg pd pu} {
+        foreach key {w l} {
+            dict set cell ${name}_$key [maatilekit::sizing::value $sizes bitcell_${name}_$key]
+        }
+    }
+    return $cell
 }
 
 # ------------------------------------------------------------------------------
@@ -217,12 +284,17 @@ proc maatilekit::write_time::nodesets {instance} {
 }
 
 # ------------------------------------------------------------------------------
-# Decks
+# Decks of one point
 # ------------------------------------------------------------------------------
 
-proc maatilekit::write_time::header {} {
-    set point [sizing_point]
-    return [maatilekit::spice::header [dict get $point process] [vdd] [dict get $point temp]]
+proc maatilekit::write_time::header {point} {
+    return [maatilekit::spice::header [dict get $point process] [dict get $point vdd] \
+        [dict get $point temp]]
+}
+
+proc maatilekit::write_time::title {what point} {
+    return [format "* %s at %s, %.2f V, %s C" $what [dict get $point process] \
+        [dict get $point vdd] [dict get $point temp]]
 }
 
 # Line capacitance by AC analysis at each bias level. BL and DL are driven
@@ -230,13 +302,14 @@ proc maatilekit::write_time::header {} {
 # the capacitance of its own line to every other node. Two slices at the ends
 # of the candidate range give the driver's share of the data line. A separate
 # bitcell, its storage nodes held at VDD/2 and its bitline low, gives C_Q.
-proc maatilekit::write_time::capacitance_deck {root} {
+proc maatilekit::write_time::capacitance_deck {root point} {
+    set vdd  [dict get $point vdd]
     set low  [setting least_w]
     set high [setting most_w]
     set frequency [setting frequency]
     set lines [list \
-        "* bit-slice line capacitance at ss, 1.62 V, -40 C" \
-        [header] \
+        [title "bit-slice line capacitance" $point] \
+        [header $point] \
         [cells_text $root [sizes_of [setting least_w]]] \
         "" \
         "VSUP  vpwr 0 {vdd}" \
@@ -254,7 +327,7 @@ proc maatilekit::write_time::capacitance_deck {root} {
         "" \
         ".control"]
     for {set index 0} {$index <= [setting levels]} {incr index} {
-        set value [format %.6f [level $index]]
+        set value [format %.6f [level $vdd $index]]
         foreach source {VBLL VDLL VBLH VDLH} {
             lappend lines "alter $source dc = $value"
         }
@@ -274,34 +347,48 @@ proc maatilekit::write_time::capacitance_deck {root} {
     return [join $lines \n]
 }
 
-# Bitline level at which the cell holding Q=1 flips, word line and BLB at VDD,
-# BL swept down from VDD.
-proc maatilekit::write_time::flip_deck {root} {
-    set vdd [vdd]
-    return [join [list \
-        "* bitline level of the write flip at ss, 1.62 V, -40 C" \
-        [header] \
-        [schematic $root bitcell sizing] \
+# Drain current of an nfet with its source raised above the substrate, and
+# of a pfet with its source lowered below its well, the gate at the far rail
+# and the drain at the near one, at each body level.
+proc maatilekit::write_time::body_deck {point} {
+    variable fixed
+    set l [dict get $fixed wd_l]
+    set lines [list \
+        [title "body effect" $point] \
+        [header $point] \
         "" \
         "VSUP  vpwr 0 {vdd}" \
-        "VBL   bl   0 {vdd}" \
-        "XCELL bl vpwr vpwr vpwr 0 q qb bitcell" \
-        ".nodeset v(q)={vdd} v(qb)=0" \
+        "VSN   sn   0 0" \
+        "VSP   sp   0 {vdd}" \
+        "VAN   vpwr dn 0" \
+        "VAP   dp   0  0" \
+        [fet XBN dn vpwr sn 0 nfet [setting body_width_n] $l] \
+        [fet XBP dp 0 sp vpwr pfet [setting body_width_p] $l] \
         "" \
-        ".control" \
-        "dc VBL $vdd 0 -[setting flip_step]" \
-        "meas dc flip_level find v(bl) when v(q)=v(qb)" \
-        ".endc" \
-        ".end"] \n]
+        ".control"]
+    set index 0
+    foreach body [setting body_levels] {
+        lappend lines \
+            "alter VSN dc = $body" \
+            "alter VSP dc = [format %.6f [expr {[dict get $point vdd] - $body}]]" \
+            "op" \
+            "let i_body_n_$index = abs(i(VAN))" \
+            "let i_body_p_$index = abs(i(VAP))" \
+            "print i_body_n_$index i_body_p_$index"
+        incr index
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
 }
 
 # Current of the series path, mux and both driver nfets, with the bitline
 # swept from 0 to VDD, one copy for each check width on one swept source.
-proc maatilekit::write_time::stack_deck {} {
+proc maatilekit::write_time::stack_deck {point} {
     variable fixed
+    set vdd [dict get $point vdd]
     set lines [list \
-        "* write path current at ss, 1.62 V, -40 C" \
-        [header] \
+        [title "write path current" $point] \
+        [header $point] \
         "" \
         "VSUP  vpwr 0 {vdd}" \
         "VLINE line 0 {vdd}"]
@@ -315,8 +402,8 @@ proc maatilekit::write_time::stack_deck {} {
             [fet XBOT$index x$index vpwr 0 0 nfet $width [dict get $fixed wd_l]]
         incr index
     }
-    set step [format %.6f [level 1]]
-    lappend lines "" ".control" "dc VLINE 0 [vdd] $step"
+    set step [format %.6f [level $vdd 1]]
+    lappend lines "" ".control" "dc VLINE 0 $vdd $step"
     set index 0
     foreach width [setting check_widths] {
         for {set k 0} {$k <= [setting levels]} {incr k} {
@@ -332,11 +419,11 @@ proc maatilekit::write_time::stack_deck {} {
 # The write event on the slice schematic at one driver width. Precharge is
 # released, then the word line rises, then WDEN, each on a 50 ps edge from a
 # bench source.
-proc maatilekit::write_time::write_deck {root wd_w} {
-    set half [expr {[vdd] / 2.0}]
+proc maatilekit::write_time::write_deck {root point wd_w} {
+    set half [expr {[dict get $point vdd] / 2.0}]
     return [join [list \
-        "* write event of the slice at ss, 1.62 V, -40 C" \
-        [header] \
+        [title "write event of the slice" $point] \
+        [header $point] \
         [cells_text $root [sizes_of $wd_w]] \
         "" \
         "VSUP  vpwr 0 {vdd}" \
@@ -379,23 +466,34 @@ proc maatilekit::write_time::fit_sizes {width} {
 # ------------------------------------------------------------------------------
 # Runs of the study and their outputs
 # ------------------------------------------------------------------------------
+# The sweeps of a process share one deck for all its temperatures. The other
+# decks run once for each point.
 
-proc maatilekit::write_time::fit_folder {folder width} {
-    set point [sizing_point]
-    return [file join $folder fits w$width [dict get $point process]]
+proc maatilekit::write_time::processes {} {
+    return [maatilekit::ratios::processes [points]]
+}
+
+proc maatilekit::write_time::fit_folder {folder name process} {
+    return [file join $folder fits $name $process]
 }
 
 proc maatilekit::write_time::runs {root folder} {
-    set point [sizing_point]
     set runs [list]
-    foreach width [setting fit_widths] {
-        lappend runs [list [maatilekit::ratios::sweep_deck [dict get $point process] \
-            [fit_sizes $width]] [fit_folder $folder $width]]
+    foreach process [dict keys [processes]] {
+        foreach width [setting fit_widths] {
+            lappend runs [list [maatilekit::ratios::sweep_deck $process [fit_sizes $width] [points]] \
+                [fit_folder $folder w$width $process]]
+        }
+        lappend runs [list [maatilekit::ratios::sweep_deck $process [cell_sizes $root] [points]] \
+            [fit_folder $folder cell $process]]
     }
-    lappend runs \
-        [list [capacitance_deck $root] [file join $folder capacitance]] \
-        [list [flip_deck $root]        [file join $folder flip]] \
-        [list [stack_deck]             [file join $folder stack]]
+    foreach point [points] {
+        set name [dict get $point name]
+        lappend runs \
+            [list [capacitance_deck $root $point] [file join $folder $name capacitance]] \
+            [list [body_deck $point]              [file join $folder $name body]] \
+            [list [stack_deck $point]             [file join $folder $name stack]]
+    }
     return $runs
 }
 
@@ -408,11 +506,11 @@ proc maatilekit::write_time::positive {figures name} {
 }
 
 # Capacitance table {level c_bl_low c_dl_low c_bl_high c_dl_high} and C_Q in F.
-proc maatilekit::write_time::capacitances {output} {
+proc maatilekit::write_time::capacitances {output vdd} {
     set figures [maatilekit::spice::figures $output]
     set table [list]
     for {set index 0} {$index <= [setting levels]} {incr index} {
-        set row [list [level $index]]
+        set row [list [level $vdd $index]]
         foreach name {bl_low dl_low bl_high dl_high} {
             lappend row [positive $figures c_${name}_$index]
         }
@@ -421,23 +519,29 @@ proc maatilekit::write_time::capacitances {output} {
     return [dict create table $table c_q [positive $figures c_q]]
 }
 
-proc maatilekit::write_time::flip_level {output} {
-    set value [maatilekit::spice::figure [maatilekit::spice::figures $output] flip_level]
-    if {!($value > 0 && $value < [vdd])} {
-        error "flip level $value V lies outside 0 to [vdd] V"
+# Body currents as {n {level current ...} p {level current ...}} in A.
+proc maatilekit::write_time::body_currents {output} {
+    set figures [maatilekit::spice::figures $output]
+    set currents [dict create n {} p {}]
+    set index 0
+    foreach body [setting body_levels] {
+        foreach type {n p} {
+            dict lappend currents $type $body [positive $figures i_body_${type}_$index]
+        }
+        incr index
     }
-    return $value
+    return $currents
 }
 
 # Path currents as {width {level current ...}} in A.
-proc maatilekit::write_time::path_currents {output} {
+proc maatilekit::write_time::path_currents {output vdd} {
     set figures [maatilekit::spice::figures $output]
     set currents [dict create]
     set index 0
     foreach width [setting check_widths] {
         set pairs [list]
         for {set k 0} {$k <= [setting levels]} {incr k} {
-            lappend pairs [level $k] \
+            lappend pairs [level $vdd $k] \
                 [expr {abs([maatilekit::spice::figure $figures i_path_${index}_$k])}]
         }
         dict set currents $width $pairs
@@ -456,25 +560,35 @@ proc maatilekit::write_time::log_of {folder name} {
 # The study is read back from the run folders, so that a missing or garbled
 # output fails here and never reaches the prediction.
 proc maatilekit::write_time::study_from {root folder} {
-    set point [sizing_point]
-    set fits [dict create]
-    foreach width [setting fit_widths] {
-        set sweep [file join [fit_folder $folder $width] sweep_[dict get $point temp].txt]
-        dict set fits $width [maatilekit::ratios::fit_sweep $sweep \
-            $point [fit_sizes $width]]
-    }
-    set loads [capacitances [log_of $folder capacitance]]
-    set bitcell [maatilekit::sizing::read [file join $root cells sizing.spice]]
-    return [dict create \
-        vdd      [vdd] \
-        fits     $fits \
-        flip     [flip_level [log_of $folder flip]] \
-        table    [dict get $loads table] \
-        c_q      [dict get $loads c_q] \
-        path     [path_currents [log_of $folder stack]] \
-        access_w [maatilekit::sizing::value $bitcell bitcell_pg_w] \
-        access_l [maatilekit::sizing::value $bitcell bitcell_pg_l] \
+    set cell [cell_sizes $root]
+    set study [dict create \
+        access_w [dict get $cell pg_w] access_l [dict get $cell pg_l] \
+        pd_w     [dict get $cell pd_w] pd_l     [dict get $cell pd_l] \
+        pu_w     [dict get $cell pu_w] pu_l     [dict get $cell pu_l] \
         gate_um2 [sense_gate_area $root]]
+    foreach point [points] {
+        set name [dict get $point name]
+        set vdd  [dict get $point vdd]
+        set fits [dict create]
+        foreach width [setting fit_widths] {
+            set sweep [file join [fit_folder $folder w$width [dict get $point process]] \
+                sweep_[dict get $point temp].txt]
+            dict set fits $width [maatilekit::ratios::fit_sweep $sweep $point [fit_sizes $width]]
+        }
+        set sweep [file join [fit_folder $folder cell [dict get $point process]] \
+            sweep_[dict get $point temp].txt]
+        set pullup [dict get [maatilekit::ratios::fit_sweep $sweep $point $cell] p]
+        set loads [capacitances [log_of [file join $folder $name] capacitance] $vdd]
+        dict set study $name [dict create \
+            vdd    $vdd \
+            fits   $fits \
+            pullup [dict filter $pullup key k vt vdsat] \
+            body   [body_currents [log_of [file join $folder $name] body]] \
+            table  [dict get $loads table] \
+            c_q    [dict get $loads c_q] \
+            path   [path_currents [log_of [file join $folder $name] stack] $vdd]]
+    }
+    return $study
 }
 
 proc maatilekit::write_time::study {root folder} {
@@ -491,25 +605,33 @@ proc maatilekit::write_time::study {root folder} {
 proc maatilekit::write_time::study_write {path study} {
     set handle [open $path w]
     foreach {key value} $study {
-        switch -- $key {
-            table {
-                puts $handle "table \{"
-                foreach row $value {
-                    puts $handle "    \{$row\}"
+        if {$key ni [names]} {
+            puts $handle "$key [list $value]"
+            continue
+        }
+        puts $handle "$key \{"
+        foreach {part data} $value {
+            switch -- $part {
+                table {
+                    puts $handle "    table \{"
+                    foreach row $data {
+                        puts $handle "        \{$row\}"
+                    }
+                    puts $handle "    \}"
                 }
-                puts $handle "\}"
-            }
-            fits - path {
-                puts $handle "$key \{"
-                foreach {name part} $value {
-                    puts $handle "    $name [list $part]"
+                fits - path - body {
+                    puts $handle "    $part \{"
+                    foreach {name item} $data {
+                        puts $handle "        $name [list $item]"
+                    }
+                    puts $handle "    \}"
                 }
-                puts $handle "\}"
-            }
-            default {
-                puts $handle "$key [list $value]"
+                default {
+                    puts $handle "    $part [list $data]"
+                }
             }
         }
+        puts $handle "\}"
     }
     close $handle
 }
@@ -522,47 +644,77 @@ proc maatilekit::write_time::number {path what value} {
 }
 
 proc maatilekit::write_time::study_read {path} {
-    set study [string trim [maatilekit::sizing::text $path]]
+    set lines [split [maatilekit::sizing::text $path] \n]
+    set study [string trim [join [lsearch -all -inline -not -regexp $lines {^\s*#}] \n]]
     if {[catch {dict size $study}]} {
         error "$path does not hold a dictionary"
     }
-    foreach key {vdd fits flip table c_q path access_w access_l gate_um2} {
+    foreach key {access_w access_l pd_w pd_l pu_w pu_l gate_um2} {
         if {![dict exists $study $key]} {
             error "$path has no $key"
         }
-    }
-    foreach key {vdd flip c_q access_w access_l gate_um2} {
         number $path $key [dict get $study $key]
     }
-    foreach width [setting fit_widths] {
-        foreach type {n p} {
-            foreach name {k vt vdsat} {
-                if {![dict exists $study fits $width $type $name]} {
-                    error "$path has no $type fit $name at $width um"
-                }
-                number $path "$type fit $name at $width um" [dict get $study fits $width $type $name]
+    foreach name [names] {
+        if {![dict exists $study $name]} {
+            error "$path has no point $name"
+        }
+        set part [dict get $study $name]
+        foreach key {vdd fits pullup body table c_q path} {
+            if {![dict exists $part $key]} {
+                error "$path has no $key at $name"
             }
         }
-    }
-    set rows [dict get $study table]
-    if {[llength $rows] != [setting levels] + 1} {
-        error "$path: capacitance table has [llength $rows] rows, [expr {[setting levels] + 1}] expected"
-    }
-    foreach row $rows {
-        if {[llength $row] != 5} {
-            error "$path: capacitance row '$row' does not hold five values"
+        foreach key {vdd c_q} {
+            number $path "$key at $name" [dict get $part $key]
         }
-        foreach value $row {
-            number $path "capacitance row value" $value
+        foreach width [setting fit_widths] {
+            foreach type {n p} {
+                foreach key {k vt vdsat} {
+                    if {![dict exists $part fits $width $type $key]} {
+                        error "$path has no $type fit $key at $width um at $name"
+                    }
+                    number $path "$type fit $key at $width um at $name" \
+                        [dict get $part fits $width $type $key]
+                }
+            }
         }
-    }
-    foreach width [setting check_widths] {
-        if {![dict exists $study path $width]
-                || [llength [dict get $study path $width]] != 2 * ([setting levels] + 1)} {
-            error "$path: path currents at $width um are missing or short"
+        foreach key {k vt vdsat} {
+            if {![dict exists $part pullup $key]} {
+                error "$path has no pull-up fit $key at $name"
+            }
+            number $path "pull-up fit $key at $name" [dict get $part pullup $key]
         }
-        foreach value [dict get $study path $width] {
-            number $path "path current at $width um" $value
+        foreach type {n p} {
+            if {![dict exists $part body $type]
+                    || [llength [dict get $part body $type]] != 2 * [llength [setting body_levels]]} {
+                error "$path: $type body currents at $name are missing or short"
+            }
+            foreach value [dict get $part body $type] {
+                number $path "$type body current at $name" $value
+            }
+        }
+        set rows [dict get $part table]
+        if {[llength $rows] != [setting levels] + 1} {
+            error "$path: capacitance table at $name has [llength $rows] rows,\
+                [expr {[setting levels] + 1}] expected"
+        }
+        foreach row $rows {
+            if {[llength $row] != 5} {
+                error "$path: capacitance row '$row' at $name does not hold five values"
+            }
+            foreach value $row {
+                number $path "capacitance row value at $name" $value
+            }
+        }
+        foreach width [setting check_widths] {
+            if {![dict exists $part path $width]
+                    || [llength [dict get $part path $width]] != 2 * ([setting levels] + 1)} {
+                error "$path: path currents at $width um at $name are missing or short"
+            }
+            foreach value [dict get $part path $width] {
+                number $path "path current at $width um at $name" $value
+            }
         }
     }
     return $study
@@ -590,8 +742,11 @@ proc maatilekit::write_time::interpolate {table column value} {
     error "level $value V lies outside the capacitance table"
 }
 
-proc maatilekit::write_time::line_caps {study wd_w level} {
-    set table [dict get $study table]
+# Bitline and data-line capacitance in F at one level, part being the study
+# of one point.
+proc maatilekit::write_time::line_caps {part wd_w level} {
+    set table [dict get $part table]
+    set level [expr {min(max($level, 0.0), [dict get $part vdd])}]
     set share [expr {($wd_w - [setting least_w]) / ([setting most_w] - [setting least_w])}]
     set bl [expr {(1 - $share) * [interpolate $table 1 $level] + $share * [interpolate $table 3 $level]}]
     set dl [expr {(1 - $share) * [interpolate $table 2 $level] + $share * [interpolate $table 4 $level]}]
@@ -599,32 +754,32 @@ proc maatilekit::write_time::line_caps {study wd_w level} {
 }
 
 # Charge-equivalent capacitances over a swing, trapezoids on the table grid.
-proc maatilekit::write_time::loads {study wd_w low high} {
+proc maatilekit::write_time::loads {part wd_w low high} {
     set count [setting levels]
     set step  [expr {($high - $low) / $count}]
     set bl_sum 0.0
     set dl_sum 0.0
     for {set index 0} {$index <= $count} {incr index} {
         set weight [expr {$index == 0 || $index == $count ? 0.5 : 1.0}]
-        lassign [line_caps $study $wd_w [expr {$low + $index * $step}]] bl dl
+        lassign [line_caps $part $wd_w [expr {$low + $index * $step}]] bl dl
         set bl_sum [expr {$bl_sum + $weight * $bl}]
         set dl_sum [expr {$dl_sum + $weight * $dl}]
     }
     return [dict create \
         c_bl [expr {$bl_sum / $count}] \
         c_dl [expr {$dl_sum / $count}] \
-        c_q  [dict get $study c_q]]
+        c_q  [dict get $part c_q]]
 }
 
 # ------------------------------------------------------------------------------
 # Device currents from the unified-model fits
 # ------------------------------------------------------------------------------
 # The fits of sizing/ratios.tcl give the currents, which keeps the calculation
-# in closed form per device; the series path is solved by bisection on its
-# inner nodes. Body effect in the upper driver nfet and the mux is left out.
-# The kit's 0.42 um nfet has about a quarter less k' than a 3 um one and a
-# higher threshold, so each width takes its own fit, interpolated in 1/W
-# between the fitted widths.
+# in closed form per device. The kit's 0.42 um nfet has about a quarter less
+# k' than a 3 um one and a higher threshold, so each width takes its own fit,
+# interpolated in 1/W between the fitted widths. A device dictionary may also
+# hold gamma, the body coefficient, and well, the potential of its body
+# (0 for an nfet, VDD for a pfet).
 
 proc maatilekit::write_time::fit_at {fits type width} {
     set widths [lsort -real [dict keys $fits]]
@@ -653,27 +808,134 @@ proc maatilekit::write_time::fit_at {fits type width} {
     return $device
 }
 
+# Threshold rise for a source that lies bias volts from the body.
+proc maatilekit::write_time::body_shift {device bias} {
+    if {![dict exists $device gamma] || $bias <= 0} {
+        return 0.0
+    }
+    set surface [setting surface]
+    return [expr {[dict get $device gamma] * (sqrt($surface + $bias) - sqrt($surface))}]
+}
+
 proc maatilekit::write_time::nfet {device ratio gate source drain} {
+    set vt [expr {[dict get $device vt] + [body_shift $device $source]}]
     return [expr {[dict get $device k] * $ratio * [maatilekit::ratios::unified \
-        [expr {$gate - $source - [dict get $device vt]}] [expr {$drain - $source}] \
-        [dict get $device vdsat]]}]
+        [expr {$gate - $source - $vt}] [expr {$drain - $source}] [dict get $device vdsat]]}]
 }
 
 proc maatilekit::write_time::pfet {device ratio gate source drain} {
+    set bias 0.0
+    if {[dict exists $device well]} {
+        set bias [expr {[dict get $device well] - $source}]
+    }
+    set vt [expr {[dict get $device vt] + [body_shift $device $bias]}]
     return [expr {[dict get $device k] * $ratio * [maatilekit::ratios::unified \
-        [expr {$source - $gate - [dict get $device vt]}] [expr {$source - $drain}] \
-        [dict get $device vdsat]]}]
+        [expr {$source - $gate - $vt}] [expr {$source - $drain}] [dict get $device vdsat]]}]
 }
 
-# Devices of the write path, each with its fit and W/L.
-proc maatilekit::write_time::path_devices {fits sizes} {
+# Current through a symmetric nfet or pfet from a to b, negative where b is
+# the higher node.
+proc maatilekit::write_time::through {type device ratio gate a b} {
+    if {$a >= $b} {
+        return [$type $device $ratio $gate $b $a]
+    }
+    return [expr {-[$type $device $ratio $gate $a $b]}]
+}
+
+proc maatilekit::write_time::through_p {device ratio gate a b} {
+    if {$a >= $b} {
+        return [pfet $device $ratio $gate $a $b]
+    }
+    return [expr {-[pfet $device $ratio $gate $b $a]}]
+}
+
+# ------------------------------------------------------------------------------
+# Body coefficient
+# ------------------------------------------------------------------------------
+# At each body level the threshold shift that the fit needs to match the
+# ngspice current is found by bisection, relative to the shift at zero bias,
+# which absorbs the fit's own error at that bias. Gamma is then the least
+# squares slope of the shift against sqrt(surface + bias) - sqrt(surface).
+
+proc maatilekit::write_time::shift_balance {type device ratio vdd body current shift} {
+    dict set device vt [expr {[dict get $device vt] + $shift}]
+    if {$type eq "n"} {
+        set model [nfet $device $ratio $vdd $body $vdd]
+    } else {
+        set model [pfet $device $ratio 0 [expr {$vdd - $body}] 0]
+    }
+    return [expr {$model - $current}]
+}
+
+proc maatilekit::write_time::gamma {type device ratio vdd currents} {
+    set surface [setting surface]
+    set shifts [list]
+    foreach {body current} $currents {
+        if {!($current > 0)} {
+            error "$type body current at $body V is $current, not positive"
+        }
+        lappend shifts $body [maatilekit::ratios::bisect \
+            [list [namespace current]::shift_balance $type $device $ratio $vdd $body $current] \
+            -0.5 0.8]
+    }
+    set zero [lindex $shifts 1]
+    set cross 0.0
+    set square 0.0
+    foreach {body shift} $shifts {
+        set x [expr {sqrt($surface + $body) - sqrt($surface)}]
+        set cross  [expr {$cross + $x * ($shift - $zero)}]
+        set square [expr {$square + $x * $x}]
+    }
+    if {$square <= 0} {
+        error "the body levels give no spread to fit gamma"
+    }
+    return [expr {$cross / $square}]
+}
+
+# ------------------------------------------------------------------------------
+# Devices of the write at one point
+# ------------------------------------------------------------------------------
+# Every nfet takes the body coefficient of the access-sized nfet, and the mux
+# pfet that of the mux-sized pfet. The cell's pull-downs and pull-ups have
+# their sources on the rails and need none.
+
+proc maatilekit::write_time::devices {study name sizes} {
+    variable fixed
+    set part [dict get $study $name]
+    set fits [dict get $part fits]
+    set vdd  [dict get $part vdd]
+    foreach key {access_l pd_l} {
+        if {abs([dict get $study $key] - [dict get $fixed wd_l]) > 1e-9} {
+            error "bitcell $key [dict get $study $key] um differs from the fitted length\
+                [dict get $fixed wd_l] um"
+        }
+    }
+
+    set width_n [setting body_width_n]
+    set width_p [setting body_width_p]
+    set ratio_n [expr {$width_n / [dict get $fixed wd_l]}]
+    set ratio_p [expr {$width_p / [dict get $fixed wd_l]}]
+    set gamma_n [gamma n [fit_at $fits n $width_n] $ratio_n $vdd [dict get $part body n]]
+    set gamma_p [gamma p [fit_at $fits p $width_p] $ratio_p $vdd [dict get $part body p]]
+
+    set nbody [list gamma $gamma_n well 0.0]
+    set pbody [list gamma $gamma_p well $vdd]
     return [dict create \
-        driver      [fit_at $fits n [dict get $sizes wd_w]] \
-        driver_r    [expr {[dict get $sizes wd_w] / [dict get $sizes wd_l]}] \
-        mux_n       [fit_at $fits n [dict get $sizes mux_nw]] \
-        mux_n_r     [expr {[dict get $sizes mux_nw] / [dict get $sizes mux_l]}] \
-        mux_p       [fit_at $fits p [dict get $sizes mux_pw]] \
-        mux_p_r     [expr {[dict get $sizes mux_pw] / [dict get $sizes mux_l]}]]
+        vdd       $vdd \
+        gamma_n   $gamma_n \
+        gamma_p   $gamma_p \
+        driver    [dict merge [fit_at $fits n [dict get $sizes wd_w]] $nbody] \
+        driver_r  [expr {[dict get $sizes wd_w] / [dict get $sizes wd_l]}] \
+        mux_n     [dict merge [fit_at $fits n [dict get $sizes mux_nw]] $nbody] \
+        mux_n_r   [expr {[dict get $sizes mux_nw] / [dict get $sizes mux_l]}] \
+        mux_p     [dict merge [fit_at $fits p [dict get $sizes mux_pw]] $pbody] \
+        mux_p_r   [expr {[dict get $sizes mux_pw] / [dict get $sizes mux_l]}] \
+        access    [dict merge [fit_at $fits n [dict get $study access_w]] $nbody] \
+        access_r  [expr {[dict get $study access_w] / [dict get $study access_l]}] \
+        pulldown  [fit_at $fits n [dict get $study pd_w]] \
+        pulldown_r [expr {[dict get $study pd_w] / [dict get $study pd_l]}] \
+        pullup    [dict get $part pullup] \
+        pullup_r  [expr {[dict get $study pu_w] / [dict get $study pu_l]}]]
 }
 
 proc maatilekit::write_time::stack_balance {devices vdd drain middle} {
@@ -692,9 +954,10 @@ proc maatilekit::write_time::stack_current {devices vdd drain} {
     return [nfet [dict get $devices driver] [dict get $devices driver_r] $vdd 0 $middle]
 }
 
+# Current of the mux transmission gate from the bitline to the data line.
 proc maatilekit::write_time::gate_current {devices vdd line data} {
-    return [expr {[nfet [dict get $devices mux_n] [dict get $devices mux_n_r] $vdd $data $line]
-        + [pfet [dict get $devices mux_p] [dict get $devices mux_p_r] 0 $line $data]}]
+    return [expr {[through nfet [dict get $devices mux_n] [dict get $devices mux_n_r] $vdd $line $data]
+        + [through_p [dict get $devices mux_p] [dict get $devices mux_p_r] 0 $line $data]}]
 }
 
 proc maatilekit::write_time::path_balance {devices vdd line data} {
@@ -714,78 +977,149 @@ proc maatilekit::write_time::path_current {devices vdd line} {
 # ------------------------------------------------------------------------------
 # Prediction
 # ------------------------------------------------------------------------------
-# The bitline and data line discharge together from VDD to the flip level,
-# t = (C_bl + C_dl) x integral of dV / I(V), by Simpson's rule. The cell's own
-# flip adds C_Q (VDD/2) / I_access, the storage node taken from VDD to VDD/2
-# by the access device alone with its bitline low.
+# Four nodes are integrated from the WDEN edge with the word line already
+# high: the data line, discharged by the driver stack and fed through the
+# mux, the bitline behind the mux, and the storage nodes Q and QB of the
+# written cell. Q is pulled down through its access device against its
+# pull-up, and QB rises once Q passes the second inverter's threshold. The
+# write time ends where Q falls through VDD/2. A single discharge of both
+# lines to the cell's DC flip level, as first used, came out 17 % fast at ss
+# and 125 C, because the mux holds the bitline behind the data line and the
+# cell needs the bitline well below its DC flip level to flip in time.
 
-proc maatilekit::write_time::terms {sizes loads model} {
-    set fits  [dict get $model fits]
-    set vdd   [dict get $model vdd]
-    set flip  [dict get $model flip]
-    if {!($flip > 0 && $flip < $vdd)} {
-        error "flip level $flip V lies outside 0 to $vdd V"
-    }
-    foreach name {c_bl c_dl c_q} {
-        if {!([dict get $loads $name] > 0)} {
-            error "load $name is [dict get $loads $name], not positive"
-        }
-    }
-
-    set devices [path_devices $fits $sizes]
-    set count [setting intervals]
-    set step  [expr {($vdd - $flip) / $count}]
-    set sum   0.0
+proc maatilekit::write_time::stack_table {devices vdd} {
+    set count [setting stack_levels]
+    set table [list]
     for {set index 0} {$index <= $count} {incr index} {
-        set weight [expr {$index == 0 || $index == $count ? 1 : ($index % 2 ? 4 : 2)}]
-        set current [path_current $devices $vdd [expr {$flip + $index * $step}]]
-        if {!($current > 0)} {
-            error "the write path carries no current at [expr {$flip + $index * $step}] V"
-        }
-        set sum [expr {$sum + $weight / $current}]
+        lappend table [stack_current $devices $vdd [level $vdd $index $count]]
     }
-    set inverse [expr {$sum * $step / 3.0}]
-    set charge  [expr {[dict get $loads c_bl] + [dict get $loads c_dl]}]
-
-    set access_w [dict get $model access_w]
-    set access [nfet [fit_at $fits n $access_w] [expr {$access_w / [dict get $model access_l]}] \
-        $vdd 0 [expr {$vdd / 2.0}]]
-    return [dict create \
-        discharge_ns [expr {1e9 * $charge * $inverse}] \
-        cell_ns      [expr {1e9 * [dict get $loads c_q] * $vdd / 2.0 / $access}] \
-        current      [expr {($vdd - $flip) / $inverse}] \
-        access       $access]
+    return $table
 }
 
-# Predicted write time in ns. sizes holds the mux and driver widths and
-# lengths, loads holds c_bl, c_dl and c_q in F, model holds vdd, the flip
-# level, the access device's access_w and access_l, and fits, a dictionary of
-# ratio-study fits keyed by device width.
-proc maatilekit::write_time::predict {sizes loads model} {
-    set terms [terms $sizes $loads $model]
-    return [expr {[dict get $terms discharge_ns] + [dict get $terms cell_ns]}]
+proc maatilekit::write_time::table_at {table vdd value} {
+    set count [expr {[llength $table] - 1}]
+    set x [expr {min(max($value, 0.0), $vdd) / $vdd * $count}]
+    set index [expr {min($count - 1, int($x))}]
+    set share [expr {$x - $index}]
+    return [expr {(1 - $share) * [lindex $table $index] + $share * [lindex $table [expr {$index + 1}]]}]
 }
 
-proc maatilekit::write_time::predict_width {study wd_w} {
-    set loads [loads $study $wd_w [dict get $study flip] [dict get $study vdd]]
-    return [predict [sizes_of $wd_w] $loads $study]
+# Slopes of the four nodes in V/s.
+proc maatilekit::write_time::slopes {devices table part wd_w c_q state} {
+    lassign $state line data q qb
+    set vdd [dict get $devices vdd]
+    lassign [line_caps $part $wd_w $line] c_line
+    lassign [line_caps $part $wd_w $data] -> c_data
+
+    set stack  [table_at $table $vdd $data]
+    set mux    [gate_current $devices $vdd $line $data]
+    set access [through nfet [dict get $devices access] [dict get $devices access_r] $vdd $q $line]
+    set pull_up0   [pfet [dict get $devices pullup] [dict get $devices pullup_r] $qb $vdd $q]
+    set pull_down0 [nfet [dict get $devices pulldown] [dict get $devices pulldown_r] $qb 0 $q]
+    set pull_up1   [pfet [dict get $devices pullup] [dict get $devices pullup_r] $q $vdd $qb]
+    set pull_down1 [nfet [dict get $devices pulldown] [dict get $devices pulldown_r] $q 0 $qb]
+    set access_b   [through nfet [dict get $devices access] [dict get $devices access_r] $vdd $vdd $qb]
+
+    return [list \
+        [expr {($access - $mux) / $c_line}] \
+        [expr {($mux - $stack) / $c_data}] \
+        [expr {($pull_up0 - $pull_down0 - $access) / $c_q}] \
+        [expr {($pull_up1 - $pull_down1 + $access_b) / $c_q}]]
+}
+
+# Predicted write at one point: time in ns and the bitline level in V when Q
+# falls through VDD/2.
+proc maatilekit::write_time::simulate {study name sizes} {
+    set part    [dict get $study $name]
+    set wd_w    [dict get $sizes wd_w]
+    set c_q     [dict get $part c_q]
+    foreach key {c_q vdd} {
+        if {!([dict get $part $key] > 0)} {
+            error "$key at $name is [dict get $part $key], not positive"
+        }
+    }
+    set devices [devices $study $name $sizes]
+    set vdd     [dict get $devices vdd]
+    set table   [stack_table $devices $vdd]
+    set step    [setting step]
+    set state   [list $vdd $vdd $vdd 0.0]
+    set time    0.0
+    set half    [expr {$vdd / 2.0}]
+    while {$time < [setting horizon]} {
+        set before $state
+        set first  [slopes $devices $table $part $wd_w $c_q $state]
+        set middle [lmap value $state slope $first {expr {$value + $slope * $step / 2.0}}]
+        set second [slopes $devices $table $part $wd_w $c_q $middle]
+        set state  [lmap value $state slope $second {expr {$value + $slope * $step}}]
+        foreach value $state {
+            if {$value < -0.5 || $value > $vdd + 0.5} {
+                error [format "the integration at %s left the supply range at %.1f ps;\
+                    a node's time constant is below the %.1f ps step" $name \
+                    [expr {1e12 * $time}] [expr {1e12 * $step}]]
+            }
+        }
+        if {[lindex $state 2] < $half} {
+            set q0    [lindex $before 2]
+            set share [expr {($q0 - $half) / ($q0 - [lindex $state 2])}]
+            set line  [expr {[lindex $before 0] + $share * ([lindex $state 0] - [lindex $before 0])}]
+            return [dict create time [expr {1e9 * ($time + $share * $step)}] line $line]
+        }
+        set time [expr {$time + $step}]
+    }
+    error [format "the cell at %s does not flip within %.1f ns" $name [expr {1e9 * [setting horizon]}]]
+}
+
+# Predicted write time in ns at one point, kept once computed.
+proc maatilekit::write_time::predict {study name sizes} {
+    variable known
+    set key [list [dict get $study $name] [dict get $sizes wd_w] $name]
+    if {![info exists known($key)]} {
+        set known($key) [dict get [simulate $study $name $sizes] time]
+    }
+    return $known($key)
+}
+
+proc maatilekit::write_time::predict_width {study name wd_w} {
+    return [predict $study $name [sizes_of $wd_w]]
+}
+
+# Point of the greatest predicted time, with that time; times is a
+# dictionary of times keyed by point name.
+proc maatilekit::write_time::slowest {times} {
+    if {[dict size $times] == 0} {
+        error "no predicted time given"
+    }
+    set worst ""
+    dict for {name time} $times {
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $time]} {
+            error "predicted time '$time' at $name is not a number"
+        }
+        if {$worst eq "" || $time > [lindex $worst 1]} {
+            set worst [list $name $time]
+        }
+    }
+    return $worst
 }
 
 # ------------------------------------------------------------------------------
 # Choice of the driver width
 # ------------------------------------------------------------------------------
 
-proc maatilekit::write_time::check {study wd_w} {
+proc maatilekit::write_time::check_width {wd_w} {
     if {![maatilekit::sizing::on_grid $wd_w [setting grid]]} {
         error "driver width $wd_w um is off the [setting grid] um grid"
     }
     if {$wd_w < [setting least_w] - 1e-9 || $wd_w > [setting most_w] + 1e-9} {
         error "driver width $wd_w um lies outside [setting least_w] to [setting most_w] um"
     }
-    set time [predict_width $study $wd_w]
+}
+
+proc maatilekit::write_time::check {study name wd_w} {
+    check_width $wd_w
+    set time [predict_width $study $name $wd_w]
     if {$time > [target_ns]} {
-        error [format "driver width %s um refused: predicted write time %.4f ns exceeds %.4f ns" \
-            $wd_w $time [target_ns]]
+        error [format "driver width %s um refused at %s: predicted write time %.4f ns exceeds %.4f ns" \
+            $wd_w $name $time [target_ns]]
     }
     return $time
 }
@@ -800,28 +1134,57 @@ proc maatilekit::write_time::candidates {} {
     return $list
 }
 
-# Least candidate whose predicted time meets the target, with the time of the
-# next smaller candidate.
+# Least candidate whose predicted time meets the target at one point, found
+# by bisection over the sorted candidates, since the time falls with width.
+proc maatilekit::write_time::least_at {study name candidates} {
+    set sorted [lsort -real -unique $candidates]
+    foreach width $sorted {
+        check_width $width
+    }
+    set low  -1
+    set high [expr {[llength $sorted] - 1}]
+    if {[predict_width $study $name [lindex $sorted $high]] > [target_ns]} {
+        error [format "no driver width from %s to %s um meets %.4f ns at %s" \
+            [lindex $sorted 0] [lindex $sorted end] [target_ns] $name]
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[predict_width $study $name [lindex $sorted $middle]] <= [target_ns]} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return [lindex $sorted $high]
+}
+
+# Least candidate that meets the target at every point. The choice reports
+# the time at every point, the slowest point, and the next smaller candidate
+# with its time at the slowest point.
 proc maatilekit::write_time::choose {study candidates} {
     if {[llength $candidates] == 0} {
         error "no candidate width given"
     }
-    set previous ""
-    foreach width [lsort -real -unique $candidates] {
-        if {![catch {check $study $width} time]} {
-            set below ""
-            if {$previous ne ""} {
-                set below [list $previous [predict_width $study $previous]]
-            }
-            return [dict create wd_w $width time $time below $below]
+    set width ""
+    foreach name [names] {
+        set least [least_at $study $name $candidates]
+        if {$width eq "" || $least > $width} {
+            set width $least
         }
-        if {![string match "*refused:*" $time]} {
-            error $time
-        }
-        set previous $width
     }
-    error [format "no driver width from %s to %s um meets %.4f ns" \
-        [lindex [lsort -real $candidates] 0] [lindex [lsort -real $candidates] end] [target_ns]]
+    set times [dict create]
+    foreach name [names] {
+        dict set times $name [check $study $name $width]
+    }
+    lassign [slowest $times] point time
+    set below ""
+    set sorted [lsort -real -unique $candidates]
+    set index [lsearch -exact $sorted $width]
+    if {$index > 0} {
+        set smaller [lindex $sorted $index-1]
+        set below [list $smaller [predict_width $study $point $smaller]]
+    }
+    return [dict create wd_w $width time $time point $point times $times below $below]
 }
 
 # ------------------------------------------------------------------------------
@@ -843,13 +1206,16 @@ proc maatilekit::write_time::worst_difference {pairs} {
     return $worst
 }
 
-# Calculated against ngspice path currents at every table level of the swing.
-proc maatilekit::write_time::path_pairs {study width} {
+# Calculated against ngspice path currents above a quarter of the supply,
+# where the write spends its time.
+proc maatilekit::write_time::path_pairs {study name width} {
+    set part [dict get $study $name]
+    set vdd [dict get $part vdd]
     set pairs [list]
-    set devices [path_devices [dict get $study fits] [sizes_of $width]]
-    foreach {line simulated} [dict get $study path $width] {
-        if {$line >= [dict get $study flip] - 1e-9} {
-            lappend pairs [path_current $devices [dict get $study vdd] $line] $simulated
+    set devices [devices $study $name [sizes_of $width]]
+    foreach {line simulated} [dict get $part path $width] {
+        if {$line >= $vdd / 4.0 - 1e-9} {
+            lappend pairs [path_current $devices $vdd $line] $simulated
         }
     }
     return $pairs
@@ -857,13 +1223,16 @@ proc maatilekit::write_time::path_pairs {study width} {
 
 proc maatilekit::write_time::agree {study} {
     set report [dict create]
-    foreach width [setting check_widths] {
-        set worst [worst_difference [path_pairs $study $width]]
-        if {$worst > [setting agreement]} {
-            error [format "path current at %s um differs from ngspice by %.1f %%, more than %.0f %%" \
-                $width [expr {100 * $worst}] [expr {100 * [setting agreement]}]]
+    foreach name [names] {
+        foreach width [setting check_widths] {
+            set worst [worst_difference [path_pairs $study $name $width]]
+            if {$worst > [setting agreement]} {
+                error [format "path current at %s um at %s differs from ngspice by %.1f %%,\
+                    more than %.0f %%" $width $name [expr {100 * $worst}] \
+                    [expr {100 * [setting agreement]}]]
+            }
+            dict set report $name $width $worst
         }
-        dict set report $width $worst
     }
     return $report
 }
@@ -879,21 +1248,36 @@ proc maatilekit::write_time::confirm {predicted simulated} {
     return $difference
 }
 
+# Transients of the slice schematic at the chosen width, one for each point.
+proc maatilekit::write_time::transients {root folder wd_w} {
+    set runs [list]
+    foreach point [points] {
+        lappend runs [list [write_deck $root $point $wd_w] \
+            [file join $folder [dict get $point name] transient]]
+    }
+    set simulated [dict create]
+    foreach name [names] output [maatilekit::spice::run_many $runs [setting jobs]] {
+        dict set simulated $name [simulated_ns $output]
+    }
+    return $simulated
+}
+
 # Bitline from 0 V to the precharge share of VDD through one precharge pfet,
 # the equaliser left out.
-proc maatilekit::write_time::precharge_ns {study} {
+proc maatilekit::write_time::precharge_ns {study name} {
     variable fixed
-    set vdd   [dict get $study vdd]
+    set part  [dict get $study $name]
+    set vdd   [dict get $part vdd]
     set top   [expr {[setting precharge_share] * $vdd}]
-    set device [fit_at [dict get $study fits] p [dict get $fixed pre_w]]
+    set device [fit_at [dict get $part fits] p [dict get $fixed pre_w]]
     set ratio  [expr {[dict get $fixed pre_w] / [dict get $fixed pre_l]}]
-    set count [setting intervals]
+    set count 8
     set step  [expr {$top / $count}]
     set sum   0.0
     for {set index 0} {$index <= $count} {incr index} {
         set weight [expr {$index == 0 || $index == $count ? 1 : ($index % 2 ? 4 : 2)}]
         set line [expr {$index * $step}]
-        set c_bl [lindex [line_caps $study [setting least_w] $line] 0]
+        set c_bl [lindex [line_caps $part [setting least_w] $line] 0]
         set sum  [expr {$sum + $weight * $c_bl / [pfet $device $ratio 0 $vdd $line]}]
     }
     return [expr {1e9 * $sum * $step / 3.0}]
@@ -921,55 +1305,45 @@ proc maatilekit::write_time::sizing_text {sizes} {
     return "[join $lines \n]\n"
 }
 
-proc maatilekit::write_time::summary {study choice agreement simulated} {
-    set vdd    [dict get $study vdd]
-    set flip   [dict get $study flip]
-    set fits   [dict get $study fits]
-    set lines  [list "write driver sizing at ss, [format %.2f $vdd] V, -40 C" ""]
+proc maatilekit::write_time::summary {study choice agreement simulated used} {
+    set width [dict get $choice wd_w]
+    set lines [list "write driver sizing at [llength [names]] points" ""]
 
-    lappend lines "device fits, L 0.15 um (k' in uA/V2, volts)" \
-        [format "%8s %8s %7s %7s %8s %7s %7s" W kn' VTn VDSATn kp' VTp VDSATp]
-    foreach width [lsort -real [dict keys $fits]] {
-        set n [dict get $fits $width n]
-        set p [dict get $fits $width p]
-        lappend lines [format "%5s um %8.2f %7.4f %7.4f %8.2f %7.4f %7.4f" $width \
-            [expr {1e6 * [dict get $n k]}] [dict get $n vt] [dict get $n vdsat] \
-            [expr {1e6 * [dict get $p k]}] [dict get $p vt] [dict get $p vdsat]]
-    }
-    lappend lines ""
-
-    lappend lines [format "flip level of BL                %8.4f V" $flip] \
-        [format "sense amplifier input gate      %8.3f um2 on each data line" [dict get $study gate_um2]] \
-        [format "bitline wiring, extracted       %8.3f fF" [expr {1e15 * [wire bitline]}]] \
-        [format "data line wiring, extracted     %8.3f fF" [expr {1e15 * [wire dataline]}]] \
-        [format "storage node C_Q               %8.3f fF" [expr {1e15 * [dict get $study c_q]}]] ""
-
-    lappend lines "candidate  C_bl (fF)  C_dl (fF)  I_path (uA)  t_discharge  t_cell  t_write (ns)"
-    set rows [list [list [dict get $choice wd_w] chosen]]
+    lappend lines [format "chosen width %s um, slowest point %s" $width [dict get $choice point]]
     if {[dict get $choice below] ne ""} {
-        lappend rows [list [lindex [dict get $choice below] 0] "next smaller"]
+        lassign [dict get $choice below] smaller time
+        lappend lines [format "next smaller %s um predicted %.4f ns at %s, refused" \
+            $smaller $time [dict get $choice point]]
     }
-    foreach row $rows {
-        lassign $row width label
-        set loads [loads $study $width $flip $vdd]
-        set terms [terms [sizes_of $width] $loads $study]
-        lappend lines [format "%5s um   %9.3f  %9.3f  %11.1f  %11.4f  %6.4f  %12.4f   %s" $width \
-            [expr {1e15 * [dict get $loads c_bl]}] [expr {1e15 * [dict get $loads c_dl]}] \
-            [expr {1e6 * [dict get $terms current]}] [dict get $terms discharge_ns] \
-            [dict get $terms cell_ns] \
-            [expr {[dict get $terms discharge_ns] + [dict get $terms cell_ns]}] $label]
-    }
-    lappend lines [format "target %.4f ns, half the %.2f ns word-line write window" \
-        [target_ns] [setting window_ns]] ""
+    lappend lines [format "target %.4f ns, %.2f of the %.2f ns write window" \
+        [target_ns] [setting target_share] [window_ns]] \
+        [format "target with %.0f %% agreement and three sigma at %.3f of the mean fills %.1f %% of the window" \
+            [expr {100 * [setting agreement]}] [setting spread_cv] [expr {100 * $used}]] ""
 
-    lappend lines "path current against ngspice over the swing, worst difference"
-    foreach width [setting check_widths] {
-        lappend lines [format "  %5s um  %5.1f %%" $width [expr {100 * [dict get $agreement $width]}]]
+    lappend lines [format "bitline wiring, extracted       %8.3f fF" [expr {1e15 * [wire bitline]}]] \
+        [format "data line wiring, extracted     %8.3f fF" [expr {1e15 * [wire dataline]}]] \
+        [format "sense amplifier input gate      %8.3f um2 on each data line" [dict get $study gate_um2]] ""
+
+    lappend lines "point    gamma n  gamma p  C_bl (fF)  C_dl (fF)  C_Q (fF)  predicted  transient  diff    BL at flip  precharge"
+    foreach name [names] {
+        set part    [dict get $study $name]
+        set devices [devices $study $name [sizes_of $width]]
+        set loads   [loads $part $width 0.0 [dict get $part vdd]]
+        set result  [simulate $study $name [sizes_of $width]]
+        set time    [dict get $result time]
+        set fresh   [dict get $simulated $name]
+        lappend lines [format "%-8s %7.3f  %7.3f  %9.3f  %9.3f  %8.3f  %6.4f ns  %6.4f ns  %+5.1f %%  %6.3f V    %6.4f ns" \
+            $name [dict get $devices gamma_n] [dict get $devices gamma_p] \
+            [expr {1e15 * [dict get $loads c_bl]}] [expr {1e15 * [dict get $loads c_dl]}] \
+            [expr {1e15 * [dict get $part c_q]}] $time $fresh [expr {100 * ($time / $fresh - 1)}] \
+            [dict get $result line] [precharge_ns $study $name]]
     }
-    lappend lines "" [format "slice transient at %s um: %.4f ns, predicted %.4f ns, difference %.1f %%" \
-        [dict get $choice wd_w] $simulated [dict get $choice time] \
-        [expr {100 * ([dict get $choice time] / $simulated - 1)}]]
-    lappend lines "" [format "bitline precharge, 0 V to %.0f %% of VDD, pre_w %s um: %.4f ns" \
-        [expr {100 * [setting precharge_share]}] [dict get [sizes_of 0] pre_w] [precharge_ns $study]]
+    lappend lines "" "path current against ngspice above VDD/4, worst difference (%)"
+    lappend lines [format "%-8s %s" point [join [lmap width [setting check_widths] {format "%7s" $width}] ""]]
+    foreach name [names] {
+        lappend lines [format "%-8s %s" $name [join [lmap width [setting check_widths] {
+            format "%7.1f" [expr {100 * [dict get $agreement $name $width]}]
+        }] ""]]
+    }
     return [join $lines \n]
 }

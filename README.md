@@ -26,7 +26,7 @@ The folders are listed below.
 
 | folder     | contents                                                          |
 |------------|-------------------------------------------------------------------|
-| lib/       | Tcl packages maatilekit (sizing reader, ngspice runs) and maatilekit::layout (Magic drawing, leaf cells, tiler) |
+| lib/       | Tcl packages maatilekit (sizing reader, ngspice runs, cycle timing) and maatilekit::layout (Magic drawing, leaf cells, tiler) |
 | cells/     | hand-written leaf-cell schematics, the generated sizing files, and the bit slice netlists typed out by cells/slice_netlist.tcl |
 | sizing/    | bitcell square-law sizing, sense amplifier offset budget and write-driver write-time scripts |
 | benches/   | ngspice decks, one for each bench; slice.sp is typed out by benches/slice_deck.tcl |
