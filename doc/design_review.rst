@@ -11,7 +11,9 @@ test or sign-off run that covers the finding. Findings R1 to R7 come from the
 first review of the plan. Cases C1 and C2 come from the second review of the
 plan, which was made by reading only. P1 was found in the project's own
 benches, S1 and S2 in drawing and characterising the sense amplifier, and W1
-in checking the write-driver sizing against the extracted bit slice.
+in checking the write-driver sizing against the extracted bit slice. W2 and
+W3 come from the review of the landed cells, which read the cells, slices
+and benches and re-derived their figures with benches of its own.
 
 .. list-table::
    :header-rows: 1
@@ -145,10 +147,59 @@ in checking the write-driver sizing against the extracted bit slice.
        0.969 ns, nearly all of the 1.0 ns write window.
      - medium
      - The calculation takes the wiring from the extracted slice (14.48 fF
-       on a bitline, 11.94 fF on a data line). It now chooses 0.77 um at a
-       predicted 0.495 ns, and the extracted slice writes in 0.570 ns.
-     - The project row write_time (extracted slice within 30 % of the
-       prediction) in every sign-off run, and test write_time-row-1.
+       on a bitline, 12.16 fF on a data line at the present width). It
+       chose 0.77 um at ss and -40 C, which W2 then showed to be the wrong
+       point. The present sizing is given under W2.
+     - The project rows write_time_tt_cold to write_time_ff_hot (extracted
+       slice within 30 % of the prediction at each point) in every sign-off
+       run, and test write_time-row-1.
+   * - W2
+     - The write driver was sized, and its write_time row held, at ss,
+       1.62 V and -40 C. At 0.77 um the extracted slice writes in 0.828 ns
+       at ss and 125 C, outside the row's band and 83 % of the 1.0 ns write
+       window, and 20 mismatch seeds there reached 1.044 ns. The slice bench
+       held a write for 2.0 ns, so slice_errors could not see the overrun.
+     - high
+     - The write time is predicted at tt, ss and ff at -40 and 125 C and at
+       sf and fs at 1.62 V and both temperatures, by a four-node integration
+       of the data line, bitline and storage nodes with body effect in
+       place of the earlier single discharge, which came out 17 % fast at
+       ss and 125 C. The driver is sized at the slowest point, fs and
+       125 C, to 1.49 um (0.499 ns predicted). The target of half the
+       window leaves room for the 30 % band of the rows and three sigma of
+       a spread of 0.08 of the mean, above the 0.070 measured at fs and
+       125 C. The slice bench holds the word line and WDEN in a write for
+       exactly the 1.0 ns window set in lib/cycle.tcl, and the mismatch
+       rows sample ss and 125 C.
+     - The rows write_time_tt_cold to write_time_ff_hot, one for each point
+       of the specification (ss and 125 C: 0.486 ns extracted against
+       0.494 ns predicted), the row write_time_mismatch (mean plus three
+       sigma 0.562 ns over 20 samples at ss and 125 C, at most 1.0 ns) and
+       slice_errors_mismatch at ss and 125 C, in every sign-off run. Tests
+       slice-window-1 (a window a tenth shorter than the write gives wrong
+       reads) and write_time-row-3. The skewed points are run outside CI
+       by doc/studies/write_time_skewed.tcl (fs and 125 C: 0.490 ns,
+       mean plus three sigma 0.594 ns over 20 seeds), column periphery
+       datasheet, sections 6 and 8.
+   * - W3
+     - The data line that should stay high sits 215 to 341 mV below VDD at
+       the slice bench's SAE edge, and the common mode 646 to 1133 mV below
+       it, outside the amplifier's stated input range of 100 mV below VDD.
+       Mirrored neighbour columns couple 5.81 fF between facing bitlines,
+       and an unselected neighbour's read drags the selected high line down.
+     - medium
+     - Neither shield nor reorder. Reordering the columns moves the
+       aggression to other data patterns and leaves the worst high-line
+       drop within 6 mV of the drawn slice. A grounded
+       shield would raise the least split at a 0.3 ns SAE from 158 mV to
+       242 mV but widens every column from 2.55 um to 2.71 um, and the
+       drawn slice already holds 158 mV there. The slice bench prints the
+       common-mode and high-line drops, and the offset is sampled at each
+       corner's measured common mode, where it is 2.61 mV sigma at worst.
+     - The stretch rows dl_common_drop and dl_high_drop and the rows
+       sa_offset_common_tt, sa_offset_common_ss and sa_offset_common_ff in
+       every sign-off run, and the study doc/studies/bitline_coupling.tcl
+       (column periphery datasheet, sections 8.3 and 9).
    * - C1
      - CLK runs through sleep with CS high. Wake-ready rises at a time
        unrelated to CLK, and a CLK edge near that time meets the enable of

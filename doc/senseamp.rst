@@ -95,6 +95,25 @@ at 27 C for the systematic offset. Worst is ff at 125 C for the offset rows
 and ss at 125 C for the decision time. The decision time exceeds the 0.5 ns
 of the plan's access budget (design review, row S1).
 
+In the bit slice the data lines at the SAE edge sit far lower than the
+input range of section 2, because the split has grown large by then
+(column periphery datasheet, section 8.3). The offset was therefore also
+sampled with both inputs at each corner's greatest measured common-mode
+drop, in the rows below of the same ``signoff run``, 40 samples at -40 and
+125 C each.
+
+=====================  ===================  ===================  ==========
+Row                    Common mode below    Worst sigma (mV)     Limit
+                       VDD (V)                                   (mV)
+=====================  ===================  ===================  ==========
+sa_offset_common_tt    1.01                 2.59 (125 C)         15
+sa_offset_common_ss    0.80                 2.61 (125 C)         15
+sa_offset_common_ff    1.14                 2.59 (125 C)         15
+=====================  ===================  ===================  ==========
+
+The offset falls at a lower common mode, where the input pair runs at a
+lower overdrive and gives more gain ahead of the latch.
+
 6 Guard-Ring Check
 ==================
 
