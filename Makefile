@@ -10,7 +10,7 @@ MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    = magic -dnull -noconsole -rcfile $(MAGICRC)
 LIBRARY  = $(wildcard lib/*.tcl)
 CELLS    = bitcell bitcell_array senseamp precharge data_precharge column_mux write_driver \
-           tap_strip bit_slice bit_slice_pair bit_slice_pair_flip
+           tap_strip bit_slice bit_slice_pair bit_slice_pair_flip sram64x4_core
 SIZING   = cells/sizing.spice cells/senseamp_sizing.spice cells/periphery_sizing.spice
 CONFIG   = signoff/sram64x4.toml
 PYTHON  ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
@@ -51,9 +51,11 @@ sizing-periphery:
 
 netlists:
 	tclsh cells/slice_netlist.tcl
+	tclsh cells/core_netlist.tcl
 
 benches:
 	tclsh benches/slice_deck.tcl
+	tclsh benches/decode_deck.tcl
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -13,7 +13,8 @@ plan, which was made by reading only. P1 was found in the project's own
 benches, S1 and S2 in drawing and characterising the sense amplifier, and W1
 in checking the write-driver sizing against the extracted bit slice. W2 and
 W3 come from the review of the landed cells, which read the cells, slices
-and benches and re-derived their figures with benches of its own.
+and benches and re-derived their figures with benches of its own. D1 and P2
+were found in building and simulating the array core.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +57,8 @@ and benches and re-derived their figures with benches of its own.
        rebuilds only its cell, and the macro is extracted with capacitance
        only in CI.
      - The CI wall time printed by every CI run. The 2-core timetable is not
-       kept yet, because the macro is not extracted yet.
+       kept yet, because the macro is not extracted yet. The array core's
+       benches run with the parser and solver settings of P2.
    * - R4
      - A StrongARM latch with minimum latch devices has about 190 mV of offset
        sigma whatever its input pair, and a single Pelgrom coefficient
@@ -102,7 +104,9 @@ and benches and re-derived their figures with benches of its own.
      - The access budget is 3.25 ns against 6 ns, and the data lines are
        precharged with the bitlines.
      - Specification rows access and pattern, not built yet
-       (``sram64x4:spec:access``, ``sram64x4:spec:pattern``). The data-line
+       (``sram64x4:spec:access``, ``sram64x4:spec:pattern``). The decode
+       share of the budget, 0.8 ns at ss, is held by the project row
+       decode_time on the extracted array core. The data-line
        precharge is covered by the project row slice_errors on the extracted
        bit slice, whose bench reads right after writes of the opposite value,
        and by the fault drop_data_precharge, which must fail that row
@@ -200,6 +204,40 @@ and benches and re-derived their figures with benches of its own.
        sa_offset_common_tt, sa_offset_common_ss and sa_offset_common_ff in
        every sign-off run, and the study doc/studies/bitline_coupling.tcl
        (column periphery datasheet, sections 8.3 and 9).
+   * - D1
+     - With nor2_1, nor2b_1 and and2_1 predecoders and _1 column-select
+       gates, the decode bench on the extracted core at ss, 1.62 V and 125 C
+       gave a t_decode of 0.951 ns against 0.544 ns in its first cycle,
+       because the predecoded lines were still settling 0.6 ns after an
+       address change when WLEN rose. On the decoders' stand-in the _1
+       selects took 2.25 ns from COLEN to 90 % at ss and -40 C.
+     - medium
+     - The predecoders are nor2_2, and2b_2 and and2_2, column 0 is predecoded
+       by a nor2_2 (CP0), and the selects are and2_2, and3b_2 and and3_2 with
+       inv_2 complements. t_decode is now 0.656 ns at worst (ss, -40 C) and
+       the select time 0.882 ns. The control must give the predecoders
+       0.6 ns before WLEN and open the mux 0.9 ns before the split is
+       sensed.
+     - The rows decode_time (at most 0.8 ns at ss), decode_errors and
+       decode_checked, and the stretch row select_time, in every sign-off
+       run (array core datasheet, section 8).
+   * - P2
+     - ngspice's default parser expanded the kit's device subcircuits in a
+       time that grew as the square of their count: 74 s for 2,100 nfets,
+       and about 100 s to load the extracted core before any analysis. Every
+       macro bench would spend that on each run, which the 2-core CI budget
+       of R3 cannot carry.
+     - high
+     - Every run sets ngbehavior=hsa, whose expansion took 2.8 s for the same
+       2,100 nfets, and the KLU solver, which ran the extracted core's
+       transient 3.5 times faster with the same figures. lib/spice.tcl writes
+       both into each run's .spiceinit, and the sign-off configuration's
+       [spice] init lines set them for the sign-off command's runs.
+     - One word-line pulse of the extracted core gave t_decode 0.5652 ns and
+       0.5662 ns before and after the parser change, and t_rise 0.2755 ns with
+       and without KLU. The suites sizing.test and offset.test rerun the
+       bitcell sizing and the offset budget under both settings, and the
+       sign-off run compares every figure with its row.
    * - C1
      - CLK runs through sleep with CS high. Wake-ready rises at a time
        unrelated to CLK, and a CLK edge near that time meets the enable of

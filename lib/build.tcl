@@ -35,6 +35,13 @@ set status [catch {
             set size  [maatilekit::tiler::slice_pair $cell $slice \
                 [expr {$cell eq "bit_slice_pair_flip"}]]
         }
+        sram64x4_core {
+            set plan  [maatilekit::tiler::slice_plan $sizes]
+            set slice [maatilekit::tiler::slice $plan]
+            maatilekit::tiler::slice_pair bit_slice_pair $slice 0
+            addpath [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd mag]
+            set size [maatilekit::tiler::core $plan $slice]
+        }
         default       { error "no procedure draws cell $cell" }
     }
     puts "CELL $cell [dict get $size width] x [dict get $size height] um"

@@ -18,5 +18,6 @@ package ifneeded maatilekit::layout 0.1 [list apply {{dir} {
     source [file join $dir periphery.tcl]
     source [file join $dir tiler.tcl]
     source [file join $dir slice.tcl]
+    source [file join $dir core.tcl]
     package provide maatilekit::layout 0.1
 }} $dir]

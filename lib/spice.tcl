@@ -58,6 +58,19 @@ proc maatilekit::spice::header {process vdd temp} {
 # Run one deck in batch mode and return its output
 # ------------------------------------------------------------------------------
 
+# The run's own .spiceinit holds ngspice to one thread, to the HSPICE
+# compatible parser and to the KLU solver. The default parser's subcircuit
+# expansion grew as the square of the kit's device count (74 s against
+# 2.8 s for 2,100 nfets), and KLU solved the extracted core's transient
+# 3.5 times faster than the default sparse solver with the same figures.
+proc maatilekit::spice::spiceinit {folder} {
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle "set num_threads=1"
+    puts $handle "set ngbehavior=hsa"
+    puts $handle "option klu"
+    close $handle
+}
+
 # ngspice exits 0 after many failures (a failed measure, a missing model),
 # so its output is searched for error lines as well. The run works in its
 # folder, so files that the deck writes land there, and reads the folder's
@@ -70,9 +83,7 @@ proc maatilekit::spice::run {deck folder} {
     puts $handle $deck
     close $handle
 
-    set handle [open [file join $folder .spiceinit] w]
-    puts $handle "set num_threads=1"
-    close $handle
+    spiceinit $folder
 
     set here [pwd]
     cd $folder
@@ -119,9 +130,7 @@ proc maatilekit::spice::run_many {runs jobs} {
         set handle [open [file join $folder deck.sp] w]
         puts $handle $deck
         close $handle
-        set handle [open [file join $folder .spiceinit] w]
-        puts $handle "set num_threads=1"
-        close $handle
+        spiceinit $folder
         lappend folders $folder
     }
 
