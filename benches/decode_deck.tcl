@@ -4,6 +4,9 @@
 # ------------------------------------------------------------------------------
 
 set folder  [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname $folder] lib]
+package require maatilekit
+
 set rows    16
 set columns 4
 set cycles  16
@@ -31,7 +34,8 @@ set timing [dict create \
     late     1.9 \
     disable  2.1 \
     quiet    3.3 \
-    step     0.02]
+    step     0.02 \
+    longest  0.04]
 
 # ------------------------------------------------------------------------------
 # Arguments
@@ -76,22 +80,7 @@ for {set cycle 0} {$cycle < $cycles} {incr cycle} {
 
 proc pwl {steps initial} {
     global timing
-    set edge   [dict get $timing edge]
-    set level  $initial
-    set points [list "0 [expr {$level ? {{vdd}} : 0}]"]
-    foreach {time next} $steps {
-        if {$next == $level} {
-            continue
-        }
-        lappend points [format "%.3fn %s" $time [expr {$level ? {{vdd}} : 0}]]
-        lappend points [format "%.3fn %s" [expr {$time + $edge}] [expr {$next ? {{vdd}} : 0}]]
-        set level $next
-    }
-    set lines [list]
-    for {set index 0} {$index < [llength $points]} {incr index 4} {
-        lappend lines "+ [join [lrange $points $index [expr {$index + 3}]] {  }]"
-    }
-    return "PWL(\n[join $lines \n] )"
+    return [maatilekit::spice::pwl $steps $initial [dict get $timing edge]]
 }
 
 set steps [dict create]
@@ -140,7 +129,11 @@ for {set bit 0} {$bit < 4} {incr bit} {
 }
 lappend lines ""
 
-lappend lines ".control" "tran [format %.0fp [expr {1000 * [dict get $timing step]}]] [ns $stop]" ""
+# The internal step is held to 40 ps. At ss, 1.62 V and 125 C on the
+# extracted core that ran 35 % faster than a 20 ps step and moved t_rise by
+# 1.5 % and t_decode by 0.4 %; a 100 ps step moved t_rise by 13 %.
+lappend lines ".control" "tran [format %.0fp [expr {1000 * [dict get $timing step]}]] [ns $stop]\
+    0 [format %.0fp [expr {1000 * [dict get $timing longest]}]]" ""
 lappend lines "let supply      = v(vpwr)\[0\]" \
               "let level_low   = 0.1*supply" \
               "let level_half  = 0.5*supply" \

@@ -110,22 +110,7 @@ foreach pass {0 1} {
 
 proc pwl {steps initial} {
     global timing
-    set edge   [dict get $timing edge]
-    set level  $initial
-    set points [list "0 [expr {$level ? {{vdd}} : 0}]"]
-    foreach {time next} $steps {
-        if {$next == $level} {
-            continue
-        }
-        lappend points [format "%.3fn %s" $time [expr {$level ? {{vdd}} : 0}]]
-        lappend points [format "%.3fn %s" [expr {$time + $edge}] [expr {$next ? {{vdd}} : 0}]]
-        set level $next
-    }
-    set lines [list]
-    for {set index 0} {$index < [llength $points]} {incr index 4} {
-        lappend lines "+ [join [lrange $points $index [expr {$index + 3}]] {  }]"
-    }
-    return "PWL(\n[join $lines \n] )"
+    return [maatilekit::spice::pwl $steps $initial [dict get $timing edge]]
 }
 
 set steps [dict create]

@@ -173,7 +173,7 @@ carries a fan-out of about four.
 
 benches/decode.sp is typed out by benches/decode_deck.tcl (``make
 benches``). It holds precharge on and WDEN and SAE low, and runs 16 cycles
-of 3.6 ns. Cycle k addresses word 4k + (k mod 4), so every row is addressed
+of 3.6 ns with an internal step of at most 40 ps. Cycle k addresses word 4k + (k mod 4), so every row is addressed
 once and every column four times. Each cycle follows the timing below.
 
 ==========================  ==================  =================================
@@ -227,26 +227,26 @@ revision builds.
 Point      Errors  Lines       t_decode    t_rise (ns)   t_select (ns)
                    checked     (ns)
 =========  ======  ==========  ==========  ============  ==============
-tt -40 C   0       768         0.377       0.205         0.557
-tt 125 C   0       768         0.398       0.205         0.539
-ss -40 C   0       768         0.656       0.313         0.882
-ss 125 C   0       768         0.598       0.282         0.800
-ff -40 C   0       768         0.286       0.166         0.425
-ff 125 C   0       768         0.318       0.178         0.444
+tt -40 C   0       768         0.381       0.210         0.561
+tt 125 C   0       768         0.403       0.209         0.542
+ss -40 C   0       768         0.656       0.316         0.883
+ss 125 C   0       768         0.600       0.286         0.802
+ff -40 C   0       768         0.292       0.172         0.429
+ff 125 C   0       768         0.325       0.185         0.450
 =========  ======  ==========  ==========  ============  ==============
 
 The select time passes 0.8 ns at ss at both temperatures, so the stretch row
 select_time is missed there. The control must open the column mux that much
 before the bitline split is sensed.
 
-The core passes drc, lvs (2108 devices and 26 ports, the kit's gates
-compared device by device) and pex (1681 fF of wiring capacitance) in
+The core passes drc, lvs (2158 devices and 26 ports, the kit's gates
+compared device by device) and pex (1694 fF of wiring capacitance) in
 ``signoff run signoff/sram64x4.toml``. The LVS compares the gates'
 transistors with the kit's subcircuits, and the bit slices' with the
 project's schematics, with no black box.
 
-8.1 Word-line rise by hand
---------------------------
+8.1 Hand calculation of the word-line rise
+------------------------------------------
 
 Test word_line-spice-1 compares the rise of word line 5 from 10 % to 90 %
 at ss, 1.62 V and 125 C with a calculation. The load C is the mean of AC
@@ -254,7 +254,7 @@ runs of the extracted core at five levels of the line (42.2 fF), and the
 rise is C times the integral of dV over the driver's pull-up current,
 from a DC sweep of the kit's and3_4 with its inputs high. The calculation
 gives 0.210 ns against 0.277 ns for one pulse of the extracted core,
-timed as the bench times it, and the bench's t_rise_ns there is 0.282 ns.
+timed as the bench times it, and the bench's t_rise_ns there is 0.286 ns.
 The calculation is 24 % low because it turns the output pfets fully on at
 once, while the first stage's output falls over some 0.1 ns. The test
 fails past 35 %, so a factor of 2 in the load or the current cannot pass.

@@ -215,7 +215,7 @@ were found in building and simulating the array core.
      - The predecoders are nor2_2, and2b_2 and and2_2, column 0 is predecoded
        by a nor2_2 (CP0), and the selects are and2_2, and3b_2 and and3_2 with
        inv_2 complements. t_decode is now 0.656 ns at worst (ss, -40 C) and
-       the select time 0.882 ns. The control must give the predecoders
+       the select time 0.883 ns. The control must give the predecoders
        0.6 ns before WLEN and open the mux 0.9 ns before the split is
        sensed.
      - The rows decode_time (at most 0.8 ns at ss), decode_errors and
@@ -235,9 +235,11 @@ were found in building and simulating the array core.
        [spice] init lines set them for the sign-off command's runs.
      - One word-line pulse of the extracted core gave t_decode 0.5652 ns and
        0.5662 ns before and after the parser change, and t_rise 0.2755 ns with
-       and without KLU. The suites sizing.test and offset.test rerun the
-       bitcell sizing and the offset budget under both settings, and the
-       sign-off run compares every figure with its row.
+       and without KLU. The 80 figures of ``signoff run`` that both the
+       revision before the change and the revision that made it print
+       differ by 0.16 % at most (write_margin at ss and 125 C, 540.6 mV
+       against 539.7 mV). The suites sizing.test and offset.test rerun the
+       bitcell sizing and the offset budget under the new settings.
    * - C1
      - CLK runs through sleep with CS high. Wake-ready rises at a time
        unrelated to CLK, and a CLK edge near that time meets the enable of

@@ -234,3 +234,27 @@ proc maatilekit::spice::bench {deck cell process vdd temp folder} {
         [join [lrange $lines 1 end] \n]] \n]
     return [run $text $folder]
 }
+
+# ------------------------------------------------------------------------------
+# Piecewise-linear source of a bench
+# ------------------------------------------------------------------------------
+# steps is a list of (time in ns, level) pairs, level 0 or 1 of VDD, and
+# each change is drawn with the given edge time, four points to a line.
+
+proc maatilekit::spice::pwl {steps initial edge} {
+    set level  $initial
+    set points [list "0 [expr {$level ? {{vdd}} : 0}]"]
+    foreach {time next} $steps {
+        if {$next == $level} {
+            continue
+        }
+        lappend points [format "%.3fn %s" $time [expr {$level ? {{vdd}} : 0}]]
+        lappend points [format "%.3fn %s" [expr {$time + $edge}] [expr {$next ? {{vdd}} : 0}]]
+        set level $next
+    }
+    set lines [list]
+    for {set index 0} {$index < [llength $points]} {incr index 4} {
+        lappend lines "+ [join [lrange $points $index [expr {$index + 3}]] {  }]"
+    }
+    return "PWL(\n[join $lines \n] )"
+}

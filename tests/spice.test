@@ -80,4 +80,24 @@ test spice-sizing-4 {a missing parameter fails} -body {
     maatilekit::sizing::value [dict create a 1] bitcell_pd_w
 } -returnCodes error -result {sizing parameter bitcell_pd_w is missing}
 
+test spice-pwl-1 {a source steps on each change of level and skips a repeated level} -body {
+    maatilekit::spice::pwl {1.0 1 2.0 1 3.0 0} 0 0.1
+} -result {PWL(
++ 0 0  1.000n 0  1.100n {vdd}  3.000n {vdd}
++ 3.100n 0 )}
+
+test spice-pwl-2 {a source that starts high and never changes is one point} -body {
+    maatilekit::spice::pwl {} 1 0.05
+} -result {PWL(
++ 0 {vdd} )}
+
+test spice-init-1 {every run folder holds one thread, the compatible parser and KLU} -body {
+    set folder [scratch spice_init]
+    maatilekit::spice::spiceinit $folder
+    maatilekit::sizing::text [file join $folder .spiceinit]
+} -result {set num_threads=1
+set ngbehavior=hsa
+option klu
+}
+
 cleanupTests

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# word_line.test   word-line rise by hand against the extracted core
+# word_line.test   word-line rise calculation against the extracted core
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] harness.tcl]
@@ -114,7 +114,7 @@ test word_line-spice-1 {the calculated rise of word line 5 agrees with the pulse
     set figures [maatilekit::spice::figures $pulse]
     set rise   [maatilekit::spice::figure $figures t_rise_ns]
     set decode [maatilekit::spice::figure $figures t_decode_ns]
-    puts [format "word line 5 at ss, 125 C: wiring %.2f fF, total %.2f fF, rise by hand %.4f ns,\
+    puts [format "word line 5 at ss, 125 C: wiring %.2f fF, total %.2f fF, calculated rise %.4f ns,\
         pulse rise %.4f ns, pulse decode %.4f ns" [expr {1e15 * $wire}] [expr {1e15 * $total}] \
         $hand $rise $decode]
     expr {[maatilekit::word_line::compare $hand $rise] <= 0.35 && $total > $wire}
