@@ -94,13 +94,7 @@ proc maatilekit::core::driver_cell {net} {
 # ------------------------------------------------------------------------------
 
 proc maatilekit::core::read_netlist {path} {
-    if {![file readable $path]} {
-        error "netlist $path is missing"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
+    return [maatilekit::sizing::text $path]
 }
 
 # Continuation lines are joined to the card they extend, each card keeping

@@ -190,7 +190,7 @@ test core_netlist-predecode-6 {the retired nor2_1, nor2b_1 and and2_1 predecoder
 
 test core_netlist-error-1 {a missing netlist fails} -body {
     maatilekit::core::read_netlist [file join $folder absent.spice]
-} -returnCodes error -result "netlist [file join $folder absent.spice] is missing"
+} -returnCodes error -result "[file join $folder absent.spice] is missing"
 
 test core_netlist-error-2 {a truncated or garbled instance line fails} -body {
     list [catch {maatilekit::core::decode_faults [variant [word_line 3 PA3 PB0] \
