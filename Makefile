@@ -10,13 +10,13 @@ MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    = magic -dnull -noconsole -rcfile $(MAGICRC)
 LIBRARY  = $(wildcard lib/*.tcl)
 CELLS    = bitcell bitcell_array senseamp precharge data_precharge column_mux write_driver \
-           tap_strip bit_slice bit_slice_pair bit_slice_pair_flip sram64x4_core
+           tap_strip bit_slice bit_slice_pair bit_slice_pair_flip sram64x4_core sram64x4
 SIZING   = cells/sizing.spice cells/senseamp_sizing.spice cells/periphery_sizing.spice
 CONFIG   = signoff/sram64x4.toml
 PYTHON  ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
 .PHONY: all sizing sizing-senseamp sizing-periphery netlists benches test tests check-guard \
-        check-taps signoff clean $(CELLS)
+        check-taps access-stages signoff clean $(CELLS)
 
 all: netlists benches $(CELLS)
 
@@ -56,6 +56,7 @@ netlists:
 benches:
 	tclsh benches/slice_deck.tcl
 	tclsh benches/decode_deck.tcl
+	tclsh benches/access_deck.tcl
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -75,6 +76,9 @@ check-guard:
 
 check-taps: build/gds/tap_strip.gds
 	tclsh checks/tap_strip.tcl build/gds/tap_strip.gds tap_strip build/check_taps
+
+access-stages:
+	tclsh sizing/access_stages.tcl --folder build/access_stages
 
 signoff: all
 	signoff run $(CONFIG)

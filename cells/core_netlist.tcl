@@ -10,6 +10,7 @@ set columns 4
 set bits    4
 set folder  [file dirname [file normalize [info script]]]
 set output  [file join $folder sram64x4_core.spice]
+set macro   [file join $folder sram64x4.spice]
 
 # ------------------------------------------------------------------------------
 # Arguments
@@ -21,6 +22,7 @@ if {[llength $argv] % 2} {
 foreach {option value} $argv {
     switch -- $option {
         --output { set output $value }
+        --macro  { set macro $value }
         default  { error "unknown option $option" }
     }
 }
@@ -199,9 +201,134 @@ proc core_text {} {
 }
 
 # ------------------------------------------------------------------------------
+# Control
+# ------------------------------------------------------------------------------
+# Kit cells of the self-timed cycle. Each delay chain is a list of kit
+# cells in series. Cells with high-threshold devices are left out, because
+# the kit's ss models of phighvt stop ngspice in parameter checking.
+
+set control {
+    clock_gate      dlclkp_4
+    address_flop    dfxtp_2
+    data_flop       dfxtp_1
+    cycle_flop      dfrtp_2
+    decode_chain    {buf_1}
+    reset_chain     {clkdlybuf4s50_1 clkdlybuf4s50_1 clkdlybuf4s50_1}
+    precharge_chain {clkdlybuf4s50_1}
+    word_gate       and2_1
+    word_buffer     buf_8
+    column_buffer   buf_4
+    sense_gate      and3b_1
+    sense_buffer    buf_4
+    write_gate      and2_1
+    write_buffer    buf_4
+    precharge_gate  or2_1
+    precharge_buffer buf_8
+    data_precharge_buffer buf_4
+    reset_inverter  inv_1
+    latch_gate      nor2_2
+    output_buffer   buf_4
+}
+
+proc control_cell {role} {
+    global control
+    return [dict get $control $role]
+}
+
+proc flop {name cell clock data output} {
+    return "$name $clock $data VGND VGND VPWR VPWR $output sky130_fd_sc_hd__$cell"
+}
+
+# A chain of delay cells from input to output, its inner nets numbered.
+proc chain {prefix role input output} {
+    set cells [control_cell $role]
+    set lines [list]
+    set net $input
+    set count [llength $cells]
+    for {set index 0} {$index < $count} {incr index} {
+        set next [expr {$index == $count - 1 ? $output : "${prefix}$index"}]
+        lappend lines [gate X${prefix}$index [lindex $cells $index] [list $net] $next]
+        set net $next
+    }
+    return $lines
+}
+
+proc macro_ports {address_bits bits} {
+    set ports [list CLK CS WE {*}[words ADDR $address_bits] {*}[words DIN $bits]]
+    lappend ports {*}[words DOUT $bits] VPWR VGND
+    return $ports
+}
+
+proc macro_text {} {
+    global address_bits bits
+
+    set lines [list [banner sram64x4.spice "64-word by 4-bit macro: control and array core"]]
+    lappend lines ".include sram64x4_core.spice" ""
+    lappend lines ".subckt sram64x4 [join [macro_ports $address_bits $bits] { }]"
+
+    lappend lines {*}[title "Clock gate and input registers"]
+    lappend lines "" "* GCLK pulses only on edges with CS high"
+    lappend lines "XCG CLK CS VGND VGND VPWR VPWR GCLK sky130_fd_sc_hd__[control_cell clock_gate]"
+    lappend lines ""
+    for {set bit 0} {$bit < $address_bits} {incr bit} {
+        lappend lines [flop XRA$bit [control_cell address_flop] GCLK ADDR$bit AQ$bit]
+    }
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend lines [flop XRD$bit [control_cell data_flop] GCLK DIN$bit DQ$bit]
+    }
+    lappend lines [flop XRWE [control_cell data_flop] GCLK WE WEQ]
+
+    lappend lines {*}[title "Self-timed cycle"]
+    lappend lines "" "* ACTIVE rises on GCLK and falls when the reset chain ends the cycle"
+    lappend lines "XCYC GCLK VPWR RST_B VGND VGND VPWR VPWR ACTIVE sky130_fd_sc_hd__[control_cell cycle_flop]"
+    lappend lines "" "* column select and word line after the decode delay"
+    lappend lines [gate XCOL [control_cell column_buffer] ACTIVE COLEN]
+    lappend lines {*}[chain DC decode_chain ACTIVE DEC]
+    lappend lines [gate XWLG [control_cell word_gate] {ACTIVE DEC} WLGO]
+    lappend lines [gate XWLB [control_cell word_buffer] WLGO WLEN]
+    lappend lines "" "* sense enable in reads, once WLEN has crossed the core"
+    lappend lines [gate XSAG [control_cell sense_gate] {WEQ WLGO WLEN} SAGO]
+    lappend lines [gate XSAB [control_cell sense_buffer] SAGO SAE]
+    lappend lines "" "* write enable in writes"
+    lappend lines [gate XWDG [control_cell write_gate] {WEQ WLGO} WDGO]
+    lappend lines [gate XWDB [control_cell write_buffer] WDGO WDEN]
+    lappend lines "" "* reset of the cycle flop"
+    lappend lines {*}[chain RC reset_chain WLGO RDLY]
+    lappend lines [gate XRSI [control_cell reset_inverter] RDLY RST_B]
+    lappend lines "" "* precharge released with ACTIVE, restored after the word line falls"
+    lappend lines {*}[chain PC precharge_chain WLGO PDLY]
+    lappend lines [gate XPCG [control_cell precharge_gate] {ACTIVE PDLY} PCGO]
+    lappend lines [gate XPCB [control_cell precharge_buffer] PCGO PCH_B]
+    lappend lines [gate XDPB [control_cell data_precharge_buffer] PCGO DPCH_B]
+
+    lappend lines {*}[title "Output latches and buffers"]
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend lines "" "* bit $bit: OUT$bit sets and OUTB$bit resets"
+        lappend lines [gate XLQ$bit [control_cell latch_gate] [list OUTB$bit QB$bit] Q$bit]
+        lappend lines [gate XLB$bit [control_cell latch_gate] [list OUT$bit Q$bit] QB$bit]
+        lappend lines [gate XOB$bit [control_cell output_buffer] Q$bit DOUT$bit]
+    }
+
+    lappend lines {*}[title "Array core"] ""
+    set nets [list]
+    foreach port [core_ports $address_bits $bits] {
+        if {[regexp {^(ADDR|DIN)([0-9]+)$} $port -> name bit]} {
+            set port [expr {$name eq "ADDR" ? "AQ$bit" : "DQ$bit"}]
+        }
+        lappend nets $port
+    }
+    lappend lines "XCORE [join $nets { }] sram64x4_core"
+
+    lappend lines "" ".ends sram64x4"
+    return [join $lines \n]\n
+}
+
+# ------------------------------------------------------------------------------
 # Write
 # ------------------------------------------------------------------------------
 
-set handle [open $output w]
-puts -nonewline $handle [core_text]
-close $handle
+foreach {path text} [list $output [core_text] $macro [macro_text]] {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}

@@ -42,6 +42,14 @@ set status [catch {
             addpath [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd mag]
             set size [maatilekit::tiler::core $plan $slice]
         }
+        sram64x4 {
+            set plan  [maatilekit::tiler::slice_plan $sizes]
+            set slice [maatilekit::tiler::slice $plan]
+            maatilekit::tiler::slice_pair bit_slice_pair $slice 0
+            addpath [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd mag]
+            set core [maatilekit::tiler::core $plan $slice]
+            set size [maatilekit::tiler::macro $core]
+        }
         default       { error "no procedure draws cell $cell" }
     }
     puts "CELL $cell [dict get $size width] x [dict get $size height] um"

@@ -341,23 +341,37 @@ proc maatilekit::tiler::core {plan slice} {
             label $net c metal2
         }
     }
+    # Ports and, for the metal 3 lines, the x range that a via from above
+    # may take: the shared lines cross every slice, and each DIN line runs
+    # from 0.4 um inside its slice's left edge to 0.4 um inside its right.
+    set width [expr {$x_s + 4 * $s_width}]
+    set ports   [dict create]
+    set windows [dict create]
+    foreach net $channel {
+        if {[string match ADDR* $net] || $net in {COLEN WLEN}} {
+            dict set ports $net [list metal2 [track_x $net] 0.0]
+        }
+    }
     foreach name {PCH_B DPCH_B WDEN SAE} {
         lassign [dict get $pins $name] layer x y
         pin_at $name $layer [expr {$x_s + $x}] $y
+        dict set ports $name [list $layer [expr {$x_s + $x}] $y]
+        dict set windows $name [list [expr {$x_s + 0.25}] [expr {$width - 0.25}]]
     }
     for {set bit 0} {$bit < 4} {incr bit} {
         set x0 [expr {$x_s + $bit * $s_width}]
         foreach name {DIN OUT OUTB} {
             lassign [dict get $pins $name] layer x y
             pin_at $name$bit $layer [expr {$x0 + $x}] $y
+            dict set ports $name$bit [list $layer [expr {$x0 + $x}] $y]
         }
+        dict set windows DIN$bit [list [expr {$x0 + 0.65}] [expr {$x0 + $s_width - 0.65}]]
     }
     pin_at VGND metal2 [decoder_value gnd_strap] [expr {$y_lowest + 1.0}]
     pin_at VPWR metal2 [decoder_value pwr_strap] [expr {$y_lowest + 1.0}]
 
-    set width [expr {$x_s + 4 * $s_width}]
     boundary $width $height
-    return [dict create width [snap $width] height [snap $height]]
+    return [dict create width [snap $width] height [snap $height] pins $ports windows $windows]
 }
 
 # y of every stub that ends on the net's track or line, as gate drew them.

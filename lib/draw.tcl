@@ -18,6 +18,7 @@ namespace eval maatilekit::draw {
         mcon    0.17
         via1    0.26
         via2    0.28
+        via3    0.32
     }
 }
 

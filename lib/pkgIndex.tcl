@@ -19,5 +19,6 @@ package ifneeded maatilekit::layout 0.1 [list apply {{dir} {
     source [file join $dir tiler.tcl]
     source [file join $dir slice.tcl]
     source [file join $dir core.tcl]
+    source [file join $dir control.tcl]
     package provide maatilekit::layout 0.1
 }} $dir]

@@ -40,15 +40,19 @@ set select0   "XCS0 CP0 COLEN VGND VGND VPWR VPWR CSEL0 sky130_fd_sc_hd__and2_2"
 # Generator
 # ------------------------------------------------------------------------------
 
-test core_netlist-generate-1 {the committed netlist equals a fresh run of the generator} -body {
-    set path [file join $folder fresh.spice]
-    exec [info nameofexecutable] $generator --output $path
-    expr {[maatilekit::core::read_netlist $path] eq $committed}
-} -result 1
+test core_netlist-generate-1 {the committed netlists equal a fresh run of the generator} -body {
+    set path  [file join $folder fresh.spice]
+    set macro [file join $folder fresh_macro.spice]
+    exec [info nameofexecutable] $generator --output $path --macro $macro
+    list [expr {[maatilekit::core::read_netlist $path] eq $committed}] \
+        [expr {[maatilekit::core::read_netlist $macro]
+            eq [maatilekit::core::read_netlist [file join $cells sram64x4.spice]]}]
+} -result {1 1}
 
 test core_netlist-generate-2 {an unknown option and an option without a value fail} -body {
     set path [file join $folder unused.spice]
-    list [catch {exec [info nameofexecutable] $generator --output $path --rows 8} first] \
+    list [catch {exec [info nameofexecutable] $generator --output $path \
+            --macro [file join $folder unused_macro.spice] --rows 8} first] \
         [string match "*unknown option --rows*" $first] \
         [catch {exec [info nameofexecutable] $generator --output} second] \
         [string match "*option --output has no value*" $second] \
