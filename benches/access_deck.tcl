@@ -332,9 +332,9 @@ foreach read $reads {
 # timed only where it stands below 10 % at the clock edge and passes 90 %
 # in the cycle, and the stage times are printed only when all are.
 
-lassign [lindex $reads 0] cycle address value
-set begin  [at clock $cycle]
-set end    [at clock [expr {$cycle + 1}]]
+lassign [lindex $reads 0] stage_cycle address value
+set begin  [at clock $stage_cycle]
+set end    [at clock [expr {$stage_cycle + 1}]]
 set window "from=[ns $begin] to=[ns $end]"
 set levels [list]
 for {set index 0} {$index < $bits} {incr index} {
@@ -345,7 +345,7 @@ set zero   [lsearch -exact $levels 0]
 set stages [list gclk v(xdut.gclk) wlen v(xdut.wlen) word v(xdut.xcore.wl[expr {$address >> 2}]) \
                  sae v(xdut.sae) out v(xdut.out$one) outb v(xdut.outb$zero)]
 
-lappend lines $rule "* Stage times, cycle $cycle" $rule
+lappend lines $rule "* Stage times, cycle $stage_cycle" $rule
 lappend lines "let untimed_stages = 0"
 foreach {stage net} $stages {
     lappend lines "let stage_begin_$stage = supply" \
@@ -354,12 +354,86 @@ foreach {stage net} $stages {
                   "meas tran stage_peak_$stage max $net $window" \
                   "if stage_begin_$stage lt level_low and stage_peak_$stage gt level_high" \
                   "  meas tran stage_edge_$stage when $net=\$&level_half rise=1 td=[ns $begin]" \
-                  "  let stage_${stage}_ns = 1e9*(stage_edge_$stage - clock$cycle)" \
+                  "  let stage_${stage}_ns = 1e9*(stage_edge_$stage - clock$stage_cycle)" \
                   "else" \
                   "  let untimed_stages = untimed_stages + 1" \
                   "end"
 }
 lappend lines ""
+
+# ------------------------------------------------------------------------------
+# Write window, precharge return and decode margin
+# ------------------------------------------------------------------------------
+# The write of cycle 1 is timed on its row's word line, from half supply
+# rising to half supply falling, and precharge must return after that
+# fall. In the last read the address changes, and WLEN must rise only after
+# every predecoded line that changes has crossed half supply, or the old
+# row's driver could pulse. Each figure is printed only when its edges
+# were found.
+
+proc predecoded {address} {
+    set row [expr {$address >> 2}]
+    return [list xcore.pa[expr {$row % 4}] xcore.pb[expr {$row / 4}]]
+}
+
+lassign [lindex $cycles 0] operation address
+if {$operation ne "write"} {
+    error "cycle 1 must be a write"
+}
+set word   v(xdut.xcore.wl[expr {$address >> 2}])
+set begin  [at clock 1]
+set end    [at clock 2]
+set window "from=[ns $begin] to=[ns $end]"
+lappend lines $rule "* Write window and precharge return, cycle 1" $rule
+lappend lines "let write_begin = supply" \
+              "let write_peak  = 0" \
+              "let untimed_write = 1" \
+              "meas tran write_begin find $word at=[ns $begin]" \
+              "meas tran write_peak max $word $window" \
+              "if write_begin lt level_low and write_peak gt level_high" \
+              "  meas tran write_rise when $word=\$&level_half rise=1 td=[ns $begin]" \
+              "  meas tran write_fall when $word=\$&level_half fall=1 td=[ns $begin]" \
+              "  meas tran precharge_fall when v(xdut.pch_b)=\$&level_half fall=1 td=[ns $begin]" \
+              "  let write_window_ns   = 1e9*(write_fall - write_rise)" \
+              "  let precharge_gap_ns  = 1e9*(precharge_fall - write_fall)" \
+              "  let untimed_write = 0" \
+              "end" ""
+
+set last     [lindex $cycles end]
+set previous [lindex $cycles end-1]
+set changed  [list]
+foreach old [predecoded [lindex $previous 1]] new [predecoded [lindex $last 1]] {
+    if {$old ne $new} {
+        lappend changed $old fall $new rise
+    }
+}
+if {![llength $changed]} {
+    error "the last read must change the predecoded lines"
+}
+set cycle  [llength $cycles]
+set begin  [at clock $cycle]
+lappend lines $rule "* Decode margin, cycle $cycle" $rule
+lappend lines "let untimed_decode = 0" \
+              "let settled = 0" \
+              "meas tran decode_wlen when v(xdut.wlen)=\$&level_half rise=1 td=[ns $begin]"
+foreach {net direction} $changed {
+    set name  [string map {. _} $net]
+    set start [expr {$direction eq "rise" ? "supply" : "0"}]
+    set final [expr {$direction eq "rise" ? "0" : "supply"}]
+    set test  [expr {$direction eq "rise" ? "begin_$name lt level_low and end_$name gt level_high"
+                                          : "begin_$name gt level_high and end_$name lt level_low"}]
+    lappend lines "let begin_$name = $start" \
+                  "let end_$name   = $final" \
+                  "meas tran begin_$name find v(xdut.$net) at=[ns $begin]" \
+                  "meas tran end_$name   find v(xdut.$net) at=[ns $stop]" \
+                  "if $test" \
+                  "  meas tran cross_$name when v(xdut.$net)=\$&level_half $direction=1 td=[ns $begin]" \
+                  "  if cross_$name gt settled" "    let settled = cross_$name" "  end" \
+                  "else" \
+                  "  let untimed_decode = untimed_decode + 1" \
+                  "end"
+}
+lappend lines "let decode_margin_ns = 1e9*(decode_wlen - settled)" ""
 
 # ------------------------------------------------------------------------------
 # Figures
@@ -376,10 +450,20 @@ lappend lines "print access_errors reads_checked" \
               "  echo \"access time and split: \$&access_errors of $edges DOUT edges\
                  and \$&unsensed of [llength $reads] SAE rises were not found in their cycles\"" \
               "end" \
+              "if untimed_write eq 0" \
+              "  print write_window_ns precharge_gap_ns" \
+              "else" \
+              "  echo \"write window: the word line of cycle 1 did not pulse\"" \
+              "end" \
+              "if untimed_decode eq 0" \
+              "  print decode_margin_ns" \
+              "else" \
+              "  echo \"decode margin: \$&untimed_decode predecoded lines did not change in cycle $cycle\"" \
+              "end" \
               "if untimed_stages eq 0" \
               "  print [join [lmap {stage net} $stages {string cat stage_ $stage _ns}] { }]" \
               "else" \
-              "  echo \"stage times: \$&untimed_stages internal edges were not found in cycle $cycle\"" \
+              "  echo \"stage times: \$&untimed_stages internal edges were not found in cycle $stage_cycle\"" \
               "end" \
               ".endc" "" ".end"
 

@@ -209,6 +209,7 @@ proc core_text {} {
 
 set control {
     clock_gate      dlclkp_4
+    enable_gate     and3b_1
     address_flop    dfxtp_2
     data_flop       dfxtp_1
     cycle_flop      dfrtp_2
@@ -267,8 +268,9 @@ proc macro_text {} {
     lappend lines ".subckt sram64x4 [join [macro_ports $address_bits $bits] { }]"
 
     lappend lines {*}[title "Clock gate and input registers"]
-    lappend lines "" "* GCLK pulses only on edges with CS high"
-    lappend lines "XCG CLK CS VGND VGND VPWR VPWR GCLK sky130_fd_sc_hd__[control_cell clock_gate]"
+    lappend lines "" "* GCLK pulses only on edges with CS high while no cycle runs"
+    lappend lines [gate XCE [control_cell enable_gate] {ACTIVE RST_B CS} CE]
+    lappend lines "XCG CLK CE VGND VGND VPWR VPWR GCLK sky130_fd_sc_hd__[control_cell clock_gate]"
     lappend lines ""
     for {set bit 0} {$bit < $address_bits} {incr bit} {
         lappend lines [flop XRA$bit [control_cell address_flop] GCLK ADDR$bit AQ$bit]

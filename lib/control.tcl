@@ -70,7 +70,8 @@ namespace eval maatilekit::tiler {
             {XPCG or2_1           {A ACTIVE B PDLY X PCGO}}
         }
         {
-            {XCG  dlclkp_4 {CLK CLK GATE CS GCLK GCLK}}
+            {XCE  and3b_1  {A_N ACTIVE B RST_B C CS X CE}}
+            {XCG  dlclkp_4 {CLK CLK GATE CE GCLK GCLK}}
             {XRA0 dfxtp_2  {CLK GCLK D ADDR0 Q AQ0}}
             {XRA1 dfxtp_2  {CLK GCLK D ADDR1 Q AQ1}}
             {XRA2 dfxtp_2  {CLK GCLK D ADDR2 Q AQ2}}

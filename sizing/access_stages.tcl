@@ -32,6 +32,7 @@ namespace eval maatilekit::access_stages {
     # core's predecodes PA1 and PB1.
     variable levels {
         CS          1
+        CE          1
         WE          0
         WEQ         0
         RST_B       1
@@ -417,6 +418,11 @@ proc maatilekit::access_stages::deck {macro stage point} {
     if {[llength $initial] > 0} {
         lappend deck ".ic [join $initial { }]"
     }
+
+    # The operating point is seeded with ACTIVE low. With the clock gate's
+    # enable gate XCE on ACTIVE, KLU's gmin stepping fails without the seed
+    # and only source stepping converges.
+    lappend deck ".nodeset v(ACTIVE)=0"
 
     # measures from 50 % to 50 %
     set td [format %.3fn [expr {[setting start] - 0.5}]]

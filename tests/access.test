@@ -117,6 +117,10 @@ set standins [dict create \
                        "VSAE SAE VGND PWL(0 0 {clock2+sense-50p} 0 {clock2+sense+50p} {vdd}"
                        "{clock2+sense+sense_width} {vdd} {clock2+sense+sense_width+100p} 0)"}]] \
     unstaged       [standin unstaged $word "VWL5 WL5 VGND 0"] \
+    short_write    [standin short_write {*}[parameter write_width 0.95n] {*}[parameter precharge_gap 0.20n]] \
+    late_pa2       [standin late_pa2 {*}[parameter pa2_delay 0.80n]] \
+    late_pb1       [standin late_pb1 {*}[parameter pb1_delay 0.85n]] \
+    steady_pb      [standin steady_pb {*}[parameter pb1_delay 30n] {*}[parameter pb2_delay 30n]] \
     split_early    [standin split_early {*}[parameter split2_2 100m] {*}[parameter split3_1 120m]] \
     split_late     [standin split_late {*}[parameter split2_2 120m] {*}[parameter split3_1 105m]] \
     split_below    [standin split_below {*}[parameter split3_3 89.5m]] \
@@ -332,6 +336,33 @@ test access-stage-2 {a word line that never rises leaves every stage time unprin
         [catch {figure unstaged stage_sae_ns}] [count unstaged access_errors] \
         [string match "*1 internal edges were not found in cycle 2*" [dict get $logs unstaged]]
 } -result {1 1 1 0 1}
+
+# ------------------------------------------------------------------------------
+# Write window, precharge return and decode margin
+# ------------------------------------------------------------------------------
+
+test access-window-1 {the write window and precharge gap are the word line's width and its lead} -body {
+    list [near clean write_window_ns 1.50] [near clean precharge_gap_ns 0.50] \
+        [near short_write write_window_ns 0.95] [near short_write precharge_gap_ns 0.20]
+} -result {1 1 1 1}
+
+test access-window-2 {a write whose word line never pulses prints no window} -body {
+    list [catch {figure unstaged write_window_ns}] [catch {figure unstaged precharge_gap_ns}] \
+        [string match "*write window: the word line of cycle 1 did not pulse*" [dict get $logs unstaged]]
+} -result {1 1 1}
+
+# The clean stand-in's last predecoded line, PB2, crosses at 0.66 ns and
+# WLEN at 0.90 ns. PA2 and PB1 are made the latest in turn.
+test access-decode-1 {the decode margin is WLEN less the latest changed predecoded line} -body {
+    list [near clean decode_margin_ns 0.24] [near late_pa2 decode_margin_ns 0.10] \
+        [near late_pb1 decode_margin_ns 0.05]
+} -result {1 1 1}
+
+test access-decode-2 {a predecoded line that does not change leaves the margin unprinted} -body {
+    list [catch {figure steady_pb decode_margin_ns}] \
+        [string match "*decode margin: 2 predecoded lines did not change in cycle 3*" \
+            [dict get $logs steady_pb]]
+} -result {1 1}
 
 test access-time-9 {a read without an SAE rise prints no time and no split} -body {
     list [count unsensed access_errors] [catch {figure unsensed t_access_ns}] \

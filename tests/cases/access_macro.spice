@@ -31,7 +31,17 @@
 .param gclk_delay = 0.30n
 .param wlen_delay = 0.90n
 .param word_delay = 1.00n
-.param out_delay  = 0.40n
+.param out_delay = 0.40n
+
+* write word-line width, and its fall to PCH_B falling, in cycle 1
+.param write_width = 1.50n
+.param precharge_gap = 0.50n
+
+* CLK to the predecoded lines of row 5 falling and of row 10 rising in cycle 3
+.param pa1_delay = 0.60n
+.param pa2_delay = 0.62n
+.param pb1_delay = 0.64n
+.param pb2_delay = 0.66n
 
 * data-line split, settled from 1.0 ns to 2.2 ns after CLK
 .param split2_0 = 150m
@@ -136,8 +146,14 @@ X1 VGND access_slice
 XS0 VGND access_pair
 XS1 VGND access_pair
 
-* word line of row 5, read in cycles 1 and 2
-VWL5 WL5 VGND PWL(0 0 {1n+word_delay-50p} 0 {1n+word_delay+50p} {vdd} {1n+word_delay+1.5n} {vdd} {1n+word_delay+1.6n} 0 {clock2+word_delay-50p} 0 {clock2+word_delay+50p} {vdd} {clock2+word_delay+1.5n} {vdd} {clock2+word_delay+1.6n} 0)
+* word line of row 5, written in cycle 1 and read in cycle 2
+VWL5 WL5 VGND PWL(0 0 {1n+word_delay-50p} 0 {1n+word_delay+50p} {vdd} {1n+word_delay+write_width-50p} {vdd} {1n+word_delay+write_width+50p} 0 {clock2+word_delay-50p} 0 {clock2+word_delay+50p} {vdd} {clock2+word_delay+1.5n} {vdd} {clock2+word_delay+1.6n} 0)
+
+* predecoded lines of rows 5 and 10, from row 5 to row 10 in cycle 3
+VPA1 PA1 VGND PWL(0 {vdd} {clock3+pa1_delay-50p} {vdd} {clock3+pa1_delay+50p} 0)
+VPA2 PA2 VGND PWL(0 0 {clock3+pa2_delay-50p} 0 {clock3+pa2_delay+50p} {vdd})
+VPB1 PB1 VGND PWL(0 {vdd} {clock3+pb1_delay-50p} {vdd} {clock3+pb1_delay+50p} 0)
+VPB2 PB2 VGND PWL(0 0 {clock3+pb2_delay-50p} 0 {clock3+pb2_delay+50p} {vdd})
 
 * data lines
 * A read of 1 pulls DLB down and a read of 0 pulls DL down.
@@ -173,6 +189,9 @@ RRST_B  RST_B   VGND  1meg
 * gated clock and word-line enable in all three cycles
 VGCLK GCLK VGND PWL(0 0 {1n+gclk_delay-50p} 0 {1n+gclk_delay+50p} {vdd} {1n+gclk_delay+2n} {vdd} {1n+gclk_delay+2.1n} 0 {clock2+gclk_delay-50p} 0 {clock2+gclk_delay+50p} {vdd} {clock2+gclk_delay+2n} {vdd} {clock2+gclk_delay+2.1n} 0 {clock3+gclk_delay-50p} 0 {clock3+gclk_delay+50p} {vdd} {clock3+gclk_delay+2n} {vdd} {clock3+gclk_delay+2.1n} 0)
 VWLEN WLEN VGND PWL(0 0 {1n+wlen_delay-50p} 0 {1n+wlen_delay+50p} {vdd} {1n+wlen_delay+1.5n} {vdd} {1n+wlen_delay+1.6n} 0 {clock2+wlen_delay-50p} 0 {clock2+wlen_delay+50p} {vdd} {clock2+wlen_delay+1.5n} {vdd} {clock2+wlen_delay+1.6n} 0 {clock3+wlen_delay-50p} 0 {clock3+wlen_delay+50p} {vdd} {clock3+wlen_delay+1.5n} {vdd} {clock3+wlen_delay+1.6n} 0)
+
+* bitline precharge, released in each cycle and back after the word line
+VPCH_B PCH_B VGND PWL(0 0 {1n+0.3n-50p} 0 {1n+0.3n+50p} {vdd} {1n+word_delay+write_width+precharge_gap-50p} {vdd} {1n+word_delay+write_width+precharge_gap+50p} 0)
 
 * amplifier outputs of bit 0, read as one, and bit 1, read as zero, in cycle 2
 VOUT0  OUT0  VGND PWL(0 0 {clock2+sense+out_delay-50p} 0 {clock2+sense+out_delay+50p} {vdd} {clock2+sense+sense_width} {vdd} {clock2+sense+sense_width+100p} 0)
