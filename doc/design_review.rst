@@ -14,7 +14,11 @@ benches, S1 and S2 in drawing and characterising the sense amplifier, and W1
 in checking the write-driver sizing against the extracted bit slice. W2 and
 W3 come from the review of the landed cells, which read the cells, slices
 and benches and re-derived their figures with benches of its own. D1 and P2
-were found in building and simulating the array core.
+were found in building and simulating the array core. A1 and A2 were found
+in timing the clocked control on the extracted macro. M1 to M7 come from one
+reviewer's reading of the control and its clocking, which differ from the
+plan (the input registers are clocked by the gated clock and CS is not
+registered), made with ngspice probes of the macro schematic.
 
 .. list-table::
    :header-rows: 1
@@ -103,14 +107,17 @@ were found in building and simulating the array core.
      - low
      - The access budget is 3.25 ns against 6 ns, and the data lines are
        precharged with the bitlines.
-     - Specification rows access and pattern, not built yet
-       (``sram64x4:spec:access``, ``sram64x4:spec:pattern``). The decode
-       share of the budget, 0.8 ns at ss, is held by the project row
-       decode_time on the extracted array core. The data-line
-       precharge is covered by the project row slice_errors on the extracted
-       bit slice, whose bench reads right after writes of the opposite value,
-       and by the fault drop_data_precharge, which must fail that row
-       (datasheet of the column periphery, section 9).
+     - Specification row access on the extracted macro at tt, ss and ff at
+       -40 and 125 C, whose bench reads right after a write (datasheet of
+       the control and macro, section 5, with the flip-flop and clock-gate
+       share of each point in its stage table). The pattern row is not built
+       yet (``sram64x4:spec:pattern``). The decode share of the budget,
+       0.8 ns at ss, is held by the project row decode_time on the extracted
+       array core. The data-line precharge is covered by the project row
+       slice_errors on the extracted bit slice, whose bench reads right
+       after writes of the opposite value, and by the fault
+       drop_data_precharge, which must fail that row (datasheet of the
+       column periphery, section 9).
    * - S1
      - The sense amplifier takes 478 to 1242 ps from SAE at half supply to
        OUT at half supply with a 90 mV input split (ss and 125 C slowest),
@@ -264,14 +271,19 @@ were found in building and simulating the array core.
        cycle and write the deselected word. No bench applies a deselected
        edge or checks that DOUT holds through writes.
      - high
-     - Not built yet. The cycle must start only from the CS value captured at
-       the same edge, never from the previous cycle's. The modes bench must
-       follow a selected write with a deselected write edge to another word,
-       reread both, and count any DOUT change during writes or deselected
-       edges as an error.
-     - Specification row modes, once the control and the modes bench exist.
-       The rule stands in the pending rows ``sram64x4:spec:modes`` and
-       ``maatilekit:macro:control``.
+     - CS is not registered. It enables the latch clock gate, whose latch
+       is open while CLK is low, so an edge with CS low gives no GCLK
+       pulse, captures nothing and starts no cycle, and a running cycle is
+       ended only by its own reset chain. The modes bench must still follow
+       a selected write with a deselected write edge to another word on the
+       extracted macro, reread both, and count any DOUT change during
+       writes or deselected edges as an error.
+     - Test suite tests/control.test on the macro schematic with a stand-in
+       core: a deselected write edge after a selected write gives no GCLK,
+       ACTIVE, WLEN, WDEN or SAE and leaves DOUT unchanged, and CS changing
+       while CLK is high gives no pulse. The extracted check is the pattern
+       bench's deselected edges and the row modes, not built yet
+       (``sram64x4:spec:modes``).
    * - P1
      - The read SNM bench traced the butterfly along 45-degree lines up to the
        ends of its sweep, where a forced node leaves the 0 to VDD box and the
@@ -284,6 +296,114 @@ were found in building and simulating the array core.
      - Test bench-snm-5 (a cell with one access device at four times the
        pull-down width, checked against lobes found by bisection between
        two plain transfer curves), and the fault widen_access.
+
+   * - A1
+     - The kit's gate netlists give no diffusion areas, so a schematic run of
+       the control leaves out every junction capacitance of its gates. The
+       first control, timed on the schematic at 3.66 ns (ss, 1.62 V, -40 C),
+       gave 7.1 ns from CLK to DOUT on the extracted macro there, past the
+       6 ns row. Every stage of the kit's gates ran about twice as slow.
+     - high
+     - The control is timed on the extracted macro alone. The sense delay
+       chain was removed (SAE follows WLEN), the decode delay cut to one
+       buf_1, and the cycle flop, clock gate, output latch and buffers made
+       stronger, which gave 4.9 ns there. The schematic is used only for
+       logic and for the stage-delay comparison, on both sides alike.
+     - Specification row access on the extracted macro at six points, and
+       the project row decode_margin, which keeps WLEN after the
+       predecoded lines of a new address.
+   * - A2
+     - The kit's delay cells dlygate4sd1, 2 and 3 hold high-threshold pfets
+       whose ss model parameters stop ngspice in its parameter check, so no
+       run at ss can simulate them.
+     - low
+     - The delay chains use clkdlybuf4s50_1 and plain buffers.
+     - Every ss run of the macro in ``signoff run signoff/sram64x4.toml``.
+   * - M1
+     - A selected CLK edge during a running cycle loaded the new address and
+       data while the word line was up. A read of word 42 started 2 ns
+       after a write of word 21 cut the write window to 1.02 ns and
+       returned the written word (schematic, ss, 125 C). Edges near the end
+       of the cycle met the cycle flop's reset recovery.
+     - medium
+     - The clock gate's enable is CE = CS AND NOT ACTIVE AND RST_B (XCE,
+       and3b_1), so an edge that comes before the cycle has reset gives no
+       GCLK and is ignored, never executed. The datasheet states that
+       such edges are ignored. The shortest cycle is measured with the
+       pattern bench.
+     - tests/control.test (an edge during a running cycle starts nothing
+       and loads nothing). The shortest cycle and its pattern run are not
+       built yet (``sram64x4:spec:pattern``).
+   * - M2
+     - The input registers are clocked by GCLK, one gate delay after CLK, so
+       input hold grows by that delay (0.19 ns at ss and 125 C on the
+       schematic). CS changing close to the edge makes GCLK late rather than
+       absent (CS rising 0.07 ns before CLK moved GCLK from 0.24 ns to
+       0.55 ns), and a late GCLK captured an ADDR0 change made 0.25 ns
+       after CLK.
+     - medium
+     - No change to the circuit. Setup of CS (and later of wake-ready) must
+       be given where GCLK moves by less than about 20 ps, and input hold
+       with the gate delay included. Neither is characterised yet, and the
+       datasheet says so.
+     - Not built yet. The Liberty views and their arc comparison must
+       measure them (``maatilekit:view:liberty``, ``maatilekit:view:arcs``).
+   * - M3
+     - A CLK high pulse of 0.26 to 0.27 ns raised ACTIVE and WLEN in full
+       while the address registers kept their old value (schematic, ss,
+       125 C). A 0.28 ns pulse was served correctly.
+     - low
+     - The datasheet must give a least CLK high time, and the behavioural
+       model must check it. Neither exists yet.
+     - Not built yet (``maatilekit:view:liberty``,
+       ``maatilekit:view:verilog``).
+   * - M4
+     - The 1.0 ns write window of lib/cycle.tcl no longer describes the
+       macro, whose word line stays up as long in a write as in a read
+       (2.68 ns at ss and 125 C, 1.28 ns at ff on the schematic). At ff,
+       precharge returned 0.185 ns after the word line fell.
+     - low
+     - The slice bench keeps writing for the 1.0 ns window, the least that
+       the macro must give. The access bench prints the macro's write
+       window and the time from the word line falling to PCH_B falling.
+     - Project rows write_window (at least 1.0 ns) and precharge_gap (at
+       least 0 ns) on the extracted macro at six points.
+   * - M5
+     - SAE follows WLEN, not the far end of the word line, and the access
+       bench reads columns 1 and 2 only. The capacitance-only extraction
+       makes each word line one node, so the split at the far column is
+       never seen with the word line's resistance.
+     - low
+     - No change. The word line's metal 3 has about 7 ohm against its
+       driver's 4.4 kohm (array core datasheet, section 7). The plan's one
+       "rc" access run at ss, outside CI, must show the split at the far
+       column.
+     - Not run yet. Listed as a miss in the macro datasheet, section 6.
+   * - M6
+     - At power-up the cycle flop may come up high and run one cycle on
+       random inputs, and the output latch may sit between its states. The
+       extracted access bench first saw ACTIVE rise 0.3 ns into the run,
+       before any edge, with only ACTIVE set by initial conditions.
+     - low
+     - The access bench holds RST_B low in its operating point as well, so
+       the flop's inner latches follow its reset. The datasheet gives DOUT
+       undefined until the first read after power-up, and the first served
+       edge after the supply is up no earlier than one cycle time.
+     - Access bench initial conditions (tests access-deck-4), and the
+       datasheet of the control and macro, section 3.4.
+   * - M7
+     - The sleep circuit will need an idle signal, a precharge release that
+       does not come from ACTIVE, and a SLEEP entry that waits for RST_B,
+       not for ACTIVE (at ss, ACTIVE falls 3.97 ns after CLK and RST_B
+       returns at 6.17 ns). The modes bench raises SLEEP 1 ns after the
+       edge, before the word line rises, so it never tests SLEEP during the
+       write itself.
+     - medium
+     - The idle term of M1 (NOT ACTIVE AND RST_B) now gates the clock. The
+       precharge release and the SLEEP entry wait for the sleep circuit,
+       and the modes bench must sweep SLEEP from the edge to past RST_B.
+     - Not built yet (``maatilekit:macro:control``,
+       ``sram64x4:spec:modes``).
 
 2. Clock Gate Enable Near a CLK Edge
 ====================================
