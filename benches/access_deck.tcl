@@ -327,8 +327,9 @@ foreach read $reads {
 # Stage times of the first read
 # ------------------------------------------------------------------------------
 # Each internal edge of the read path is timed from CLK, for the datasheet's
-# cycle table: the gated clock, WLEN, the read row's word line, SAE, and
-# the amplifier outputs of the first bit read as one and as zero. A net is
+# cycle table: the gated clock, the cycle flop, the decode delay's output
+# WLGO, WLEN, the read row's word line, SAE, and the amplifier outputs of
+# the first bit read as one and as zero. A net is
 # timed only where it stands below 10 % at the clock edge and passes 90 %
 # in the cycle, and the stage times are printed only when all are.
 
@@ -342,7 +343,8 @@ for {set index 0} {$index < $bits} {incr index} {
 }
 set one    [lsearch -exact $levels 1]
 set zero   [lsearch -exact $levels 0]
-set stages [list gclk v(xdut.gclk) wlen v(xdut.wlen) word v(xdut.xcore.wl[expr {$address >> 2}]) \
+set stages [list gclk v(xdut.gclk) active v(xdut.active) wlgo v(xdut.wlgo) wlen v(xdut.wlen) \
+                 word v(xdut.xcore.wl[expr {$address >> 2}]) \
                  sae v(xdut.sae) out v(xdut.out$one) outb v(xdut.outb$zero)]
 
 lappend lines $rule "* Stage times, cycle $stage_cycle" $rule

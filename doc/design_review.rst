@@ -109,8 +109,8 @@ registered), made with ngspice probes of the macro schematic.
        precharged with the bitlines.
      - Specification row access on the extracted macro at tt, ss and ff at
        -40 and 125 C, whose bench reads right after a write (datasheet of
-       the control and macro, section 5, with the flip-flop and clock-gate
-       share of each point in its stage table). The pattern row is not built
+       the control and macro, section 5, whose stage table gives the clock
+       gate's and the cycle flop's share at ss and 125 C). The pattern row is not built
        yet (``sram64x4:spec:pattern``). The decode share of the budget,
        0.8 ns at ss, is held by the project row decode_time on the extracted
        array core. The data-line precharge is covered by the project row
@@ -375,10 +375,10 @@ registered), made with ngspice probes of the macro schematic.
        never seen with the word line's resistance.
      - low
      - No change. The word line's metal 3 has about 7 ohm against its
-       driver's 4.4 kohm (array core datasheet, section 7). The plan's one
-       "rc" access run at ss, outside CI, must show the split at the far
-       column.
-     - Not run yet. Listed as a miss in the macro datasheet, section 6.
+       driver's 4.4 kohm (array core datasheet, section 7).
+     - The "rc" access run at ss outside CI (macro datasheet, section 7):
+       the least split falls from 111.5 to 108.1 mV at 125 C. Column 3 of
+       bit 3, at the far end, is still not read, and is a listed miss.
    * - M6
      - At power-up the cycle flop may come up high and run one cycle on
        random inputs, and the output latch may sit between its states. The

@@ -14,7 +14,8 @@ copied into the project. The sleep circuit is not built yet, so the macro
 has no SLEEP port.
 
 CLK reaches the control through a latch clock gate (sky130_fd_sc_hd__dlclkp)
-enabled by CS. An edge with CS low gives no internal clock pulse, so it
+enabled by CS while no cycle runs. An edge with CS low, or one that comes
+before the running cycle has reset, gives no internal clock pulse, so it
 captures nothing and starts no cycle. The input registers and the cycle
 flop are clocked by the gated clock GCLK. The low phase of CLK plays no
 part, so its duty cycle is free. DOUT is held by a latch in each bit and
@@ -54,10 +55,10 @@ tracks of the control's channels.
 3.1 Clock gate and input registers
 ----------------------------------
 
-The clock gate's latch is open while CLK is low and holds CS while CLK is
-high, so GCLK is either a full copy of the CLK high phase or stays low. CS
-may change while CLK is high without cutting or lengthening the internal
-pulse. The input registers are listed below. They are clocked by GCLK, so
+The clock gate's latch is open while CLK is low and holds its enable CE
+while CLK is high, so GCLK is either a full copy of the CLK high phase or
+stays low. CS may change while CLK is high without cutting or lengthening
+the internal pulse. CE is CS while no cycle runs (section 3.3). The input registers are listed below. They are clocked by GCLK, so
 their setup and hold are measured from GCLK, which follows CLK by the
 clock gate's delay. The wake-ready signal of the sleep circuit is to join
 CS at the gate's enable.
@@ -65,7 +66,8 @@ CS at the gate's enable.
 ===========  =========  ==========  =====================================
 Instance     Kit cell   Captures    Drives
 ===========  =========  ==========  =====================================
-XCG          dlclkp_4   CS          GCLK to every register
+XCE          and3b_1    (none)      CE, CS AND NOT ACTIVE AND RST_B
+XCG          dlclkp_4   CE          GCLK to every register
 XRA0 to 5    dfxtp_2    ADDR0 to 5  AQ0 to 5, the core's ADDR inputs
 XRD0 to 3    dfxtp_1    DIN0 to 3   DQ0 to 3, the core's DIN inputs
 XRWE         dfxtp_1    WE          WEQ, the write and sense gates
@@ -102,13 +104,13 @@ A cycle runs as follows.
 2. ACTIVE raises COLEN and PCH_B and DPCH_B, so precharge is released and
    the column decoder opens while the predecoders settle.
 3. WLGO rises after the buf_1 and the and2_1. These two gates are the
-   decode delay. They make WLEN follow the address registers by one gate
-   more than the predecoded lines do, because the row drivers are enabled
-   only after PA and PB have settled.
-4. In a read, SAE rises once WLEN has crossed the core, which is one and3b
-   and one buffer after WLEN, by then the addressed word line is up and
-   the data-line split is growing. The amplifier resolves, and OUT or OUTB
-   sets or resets the output latch.
+   decode delay. They hold WLEN back until the predecoded lines PA and PB
+   of the new address have settled, so that the old row's driver cannot
+   pulse (decode_margin, section 5.2).
+4. In a read, SAE rises one and3b_1 and one buffer after WLEN has crossed
+   the core. By then the addressed word line is up and the data-line split
+   is growing. The amplifier resolves, and OUT or OUTB sets or resets the
+   output latch.
 5. In a write, WDEN rises with WLGO and the write drivers pull the selected
    data line low for the whole word-line pulse.
 6. The reset chain clears the cycle flop three delay cells after WLGO. WLGO,
@@ -146,9 +148,11 @@ The rules below hold for the user of the macro.
    bench's timing: inputs change 0.5 ns before each rising edge and hold
    until 0.5 ns before the next, and CLK is high for 5 ns of each 10 ns
    cycle.
-3. The cycle time must be long enough for the running cycle to reset. The
-   access bench uses 10 ns at every point. The shortest cycle is measured
-   with the pattern bench, which is not built yet.
+3. An edge that comes before the running cycle has reset is ignored
+   (section 3.3), so the cycle time must be at least that long for every
+   edge to be served. The access bench uses 10 ns at every point. The
+   shortest cycle is measured with the pattern bench, which is not built
+   yet.
 4. At power-up the cycle flop may come up high and run one cycle on
    whatever its registers hold, and the output latch may sit between its
    states. DOUT is undefined until the first read, and the first edge
@@ -166,8 +170,8 @@ so a rising edge is the slower of the two.
 4 Layout
 ========
 
-The macro is 62.48 um wide and 117.445 um high. The core stands on a
-control block 36.76 um high, and the two share the supply straps at the
+The macro is 62.48 um wide and 120.165 um high. The core stands on a
+control block 39.48 um high, and the two share the supply straps at the
 left edge. The control holds four rows of kit gates. Each row has a routing
 channel above it, and the last has one below. The rows and channels are
 listed below from the core downwards, with y from the macro's lower edge.
@@ -175,28 +179,29 @@ listed below from the core downwards, with y from the macro's lower edge.
 =========  ===========  ==============================================
 Row        y (um)       Gates
 =========  ===========  ==============================================
-channel 0  above 27.02  14 tracks, the core's metal 2 ports drop into it
-row 0      24.30        core drivers and the output latches
+channel 0  above 29.06  15 tracks, the core's metal 2 ports drop into it
+row 0      26.34        core drivers and the output latches
 channel 1               6 tracks
-row 1      17.28        cycle flop, decode and sense gates, reset and
+row 1      19.32        cycle flop, decode and sense gates, reset and
                         precharge chains
-channel 2               8 tracks
-row 2      8.90         clock gate and five address registers
-channel 3               7 tracks
+channel 2               10 tracks
+row 2      9.58         enable gate, clock gate and five address
+                        registers
+channel 3               8 tracks
 row 3      1.20         the sixth address register, data and WE registers
 channel 4               1 track
 =========  ===========  ==============================================
 
 The gates are placed left to right on the 0.46 um site grid, with a tap
-cell wherever the last one lies more than 12 um behind. Each pin is reached
-on its own shape, as the kit's LEF gives it, by a contact stack and a
-metal 1 pad, in a metal 2 column that rises to the channel above the row
-or drops to the one below. Columns that go the same way keep 0.48 um
-apart, so their pads cannot touch. A net takes one metal 3 track in each
-channel that it reaches. Nets that reach more than one channel climb in
-metal 4. The core's PCH_B, DPCH_B, WDEN, SAE and DIN lines lie in metal 3
-inside the core, and are reached by metal 4 columns over the slices, which
-hold no metal 4 of their own. D of the cycle flop is tied high by its
+cell before any gate that would end more than 12 um past the last tap. Each
+pin is reached on its own shape, as the kit's LEF gives it, by a contact
+stack and a metal 1 pad, in a metal 2 column that rises to the channel
+above the row or drops to the one below. Columns that go the same way keep
+0.48 um apart, so their pads cannot touch. A net takes one metal 3 track in
+each channel that it reaches. Nets that reach more than one channel climb
+in metal 4. The core's PCH_B, DPCH_B, WDEN, SAE and DIN lines lie in metal
+3 inside the core, and are reached by metal 4 columns over the slices,
+which hold no metal 4 of their own. D of the cycle flop is tied high by its
 track onto the VPWR strap.
 
 The macro passes drc, lvs and pex in ``signoff run
@@ -245,3 +250,185 @@ An edge is timed only where the bit stands on its old side of 10 % and
 and the split are printed only when all eight edges and both SAE rises were
 found. The last read is followed for 6.5 ns, past the 6 ns limit, so a slow
 read is timed and fails the row rather than going missing.
+
+5.2 Results
+-----------
+
+The sign-off configuration holds the specification row access (at most
+6 ns) and the stretch row bitline_split (at least 90 mV) at tt, ss and ff,
+each at -40 and 125 C. The project rows write_window (at least 1.0 ns,
+the window that the slice bench writes in), precharge_gap (at least 0 ns)
+and decode_margin (at least 0.1 ns) hold at the same points. The figures
+below are from the sign-off run of CI on the revision that adds this
+section (``signoff run signoff/sram64x4.toml``, bench access).
+
+=========  ==========  ==========  ==========  ============
+Point      t_access    t_rise      t_fall      bl_split
+           (ns)        (ns)        (ns)        (mV)
+=========  ==========  ==========  ==========  ============
+tt -40 C   3.006       3.006       2.864       167.8
+tt 125 C   3.058       3.058       2.937       118.3
+ss -40 C   5.015       5.015       4.741       150.8
+ss 125 C   4.618       4.618       4.423       111.5
+ff -40 C   2.168       2.168       2.065       231.4
+ff 125 C   2.422       2.422       2.326       197.1
+=========  ==========  ==========  ==========  ============
+
+The rising DOUT edge is the slower at every point, because it passes both
+gates of the output latch. The slowest access, 5.015 ns at ss and -40 C,
+leaves 0.985 ns to the 6 ns row. The least split, 111.5 mV at ss and
+125 C, is 21.5 mV above the 90 mV of six offset sigmas.
+
+The same run gave the write and decode figures below.
+
+=========  ============  ===============  ===============
+Point      Write window  Precharge gap    Decode margin
+           (ns)          (ns)             (ns)
+=========  ============  ===============  ===============
+tt -40 C   2.260         0.527            0.228
+tt 125 C   2.255         0.556            0.231
+ss -40 C   3.807         0.967            0.380
+ss 125 C   3.401         0.897            0.353
+ff -40 C   1.548         0.343            0.151
+ff 125 C   1.668         0.381            0.174
+=========  ============  ===============  ===============
+
+The write window is shortest at ff, where the delay cells are fastest, and
+still 0.548 ns longer than the 1.0 ns that the slice bench proves enough
+for the slowest write with three sigmas of mismatch (column periphery
+datasheet, section 7).
+
+5.3 Cycle timing against the budget
+-----------------------------------
+
+The table below sets the stage times of the same run at ss, 1.62 V and
+125 C beside the plan's budget there. Each time is from CLK at 50 % to
+the named net at 50 % in the first read. The plan's steps do not map one
+to one onto the control's stages, so each row gives the plan's steps that
+it covers.
+
+==========================  =========  ==========  ==================================
+Stage                       CLK to     Stage       Budget (ns)
+                            (ns)       (ns)
+==========================  =========  ==========  ==================================
+clock gate (GCLK)           0.351      0.351       CLK to flip-flop output, 0.75
+cycle flop (ACTIVE)         1.153      0.802
+decode delay (WLGO)         1.759      0.606       predecode, decode and word-line
+                                                   driver, 0.8
+WLEN buffer (WLEN)          2.085      0.326
+word-line driver (WL5)      2.545      0.460
+SAE gate and buffer (SAE)   2.839      0.294       word line to split 0.2, SAE
+                                                   margin 0.6
+sense amplifier (OUT)       3.988      1.149       amplifier and latch, 0.5
+output latch and buffer     4.618      0.630       output buffer, 0.4
+(DOUT rising)
+total                       4.618                  3.25
+==========================  =========  ==========  ==================================
+
+The access is 1.37 ns over the plan's 3.25 ns and 1.38 ns inside the
+specification's 6 ns. Two stages take most of the difference:
+
+1. The sense amplifier takes 1.149 ns against the plan's 0.5 ns for the
+   amplifier and the latch together. It decides in up to 1.24 ns at ss and
+   125 C with a 90 mV split (design review, row S1). A faster amplifier,
+   such as the continuous-time amplifier of the next release, would save
+   up to about 0.65 ns of this stage if it decided in the plan's 0.5 ns.
+2. The path from GCLK to WLEN takes 1.734 ns, of which 0.606 ns is the
+   decode delay (buf_1 and and2_1). It only keeps WLEN behind the
+   predecoded lines (decode_margin 0.353 ns here). Registering the
+   predecoded lines instead of the address, so that they settle with
+   ACTIVE, would let WLEN follow ACTIVE through the buffer alone.
+
+With both, the access at ss and 125 C would come to about 3.4 ns, near
+the plan's figure. These savings are estimates from the stage table, not
+runs.
+
+COLEN rises with ACTIVE, which the same run gives 1.153 ns after CLK at
+ss and 125 C, 1.686 ns before SAE. The column select passes 90 % at most
+0.883 ns after COLEN (array core datasheet, section 8), so the mux is open
+well before the amplifier fires, although the core's stretch row
+select_time is missed at ss.
+
+6 Second Simulation
+===================
+
+The access time is compared at ss, 1.62 V and 125 C with the sum of its
+stage delays, each measured in a short run of its own gates and loads
+(``make access-stages``, sizing/access_stages.tcl). The comparison is made
+on the schematic on both sides, because the kit's gate netlists give no
+diffusion areas (design review, row A1) and only the schematic can be cut
+into stages. The access bench ran on the macro schematic there, and the
+script compared its log with the sums, as the table below gives.
+
+==============================  ============  ============
+Stage                           Rise (ns)     Fall (ns)
+==============================  ============  ============
+clock gate, CLK to GCLK         0.213         0.213
+cycle flop, GCLK to ACTIVE      0.383         0.383
+decode, ACTIVE to WLGO          0.295         0.295
+WLEN buffer, WLGO to WLEN       0.174         0.174
+SAE gate, WLEN to SAE           0.400         0.400
+amplifier, SAE to OUT or OUTB   1.006         1.006
+output latch to Q               0.181         0.082
+output buffer, Q to DOUT        0.190         0.189
+sum                             2.842         2.741
+access bench, schematic         2.580         2.483
+difference                      +10.2 %       +10.4 %
+==============================  ============  ============
+
+The comparison fails past 25 %, so a factor of 2 in either figure, or a
+figure missing for either edge, fails it (tests access_stages-compare-1
+to -6 and access_stages-figures-2). The amplifier's stage holds its data
+lines at fixed levels (219 mV apart at a 1.571 V common mode, the least
+split of the bench's schematic run) and takes 1.006 ns, against 0.743 ns
+inside the bench, where the split keeps growing while the amplifier
+decides. That stage makes the whole 10 % difference. The rising and
+falling edges differ by only about 4 %, so the 25 % bound does not catch
+two swapped edges of this macro, and the edges are compared each with its
+own sum.
+
+On the extracted macro the same access takes 4.618 ns (section 5.2),
+1.79 times the schematic's, for the reason of row A1.
+
+7 Wiring Resistance
+===================
+
+CI extracts the macro with capacitance only. The run ``signoff sim
+signoff/sram64x4.toml access --corner ss -D extraction=rc`` extracts it
+with wiring resistance as well (35,941 resistors) and runs the access
+bench at ss, 1.62 V, at both temperatures. It took 19 min 44 s on two
+threads. Its figures are set beside those of the capacitance-only
+extraction of the same layout below.
+
+===========================  ==============  ==============  =============
+Figure                       ss -40 C        ss 125 C        Change
+                             (c / rc)        (c / rc)
+===========================  ==============  ==============  =============
+t_access_ns                  5.015 / 5.597   4.618 / 5.051   +11.6 %, +9.4 %
+t_fall_ns                    4.741 / 5.277   4.423 / 4.828
+bl_split_mv                  150.8 / 149.4   111.5 / 108.1   -0.9 %, -3.0 %
+stage_sae_ns                 3.223 / 3.576   2.839 / 3.093
+decode_margin_ns             0.380 / 0.387   0.353 / 0.357
+write_window_ns              3.807 / 4.086   3.401 / 3.604
+===========================  ==============  ==============  =============
+
+Wiring resistance slows the access by 9 to 12 %, close to the 9 to 14 %
+that the sign-off command gives for a sky130 gate, and leaves 0.403 ns to the 6 ns
+row at ss and -40 C. The split falls by at most 3.4 mV, because SAE and the
+word line are slowed alike. The bench reads columns 1 and 2 of every bit,
+so column 3 of bit 3, at the word line's far end, is not read.
+
+8 Open Items
+============
+
+The items below are not measured in this revision.
+
+1. Setup and hold of the inputs and of CS, and the least CLK high time,
+   wait for the Liberty views (design review, rows M2 and M3).
+2. The shortest cycle time at each corner waits for the pattern bench.
+3. The access bench runs on the capacitance-only extraction in CI. The
+   "rc" run of section 7 is made outside CI, at ss only.
+4. The access bench runs without mismatch, and not at the sf and fs
+   corners.
+5. The sleep circuit, the SLEEP port and the wake-ready input of the clock
+   gate's enable are not built.

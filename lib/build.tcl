@@ -35,20 +35,15 @@ set status [catch {
             set size  [maatilekit::tiler::slice_pair $cell $slice \
                 [expr {$cell eq "bit_slice_pair_flip"}]]
         }
-        sram64x4_core {
+        sram64x4_core - sram64x4 {
             set plan  [maatilekit::tiler::slice_plan $sizes]
             set slice [maatilekit::tiler::slice $plan]
             maatilekit::tiler::slice_pair bit_slice_pair $slice 0
             addpath [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd mag]
             set size [maatilekit::tiler::core $plan $slice]
-        }
-        sram64x4 {
-            set plan  [maatilekit::tiler::slice_plan $sizes]
-            set slice [maatilekit::tiler::slice $plan]
-            maatilekit::tiler::slice_pair bit_slice_pair $slice 0
-            addpath [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd mag]
-            set core [maatilekit::tiler::core $plan $slice]
-            set size [maatilekit::tiler::macro $core]
+            if {$cell eq "sram64x4"} {
+                set size [maatilekit::tiler::macro $size]
+            }
         }
         default       { error "no procedure draws cell $cell" }
     }

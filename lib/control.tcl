@@ -5,9 +5,10 @@
 namespace eval maatilekit::tiler {
     namespace path {::maatilekit::draw ::maatilekit::rows}
 
-    # Control floorplan, um. Rows of kit gates stand below the core, each
-    # with a channel above it: the row's pins rise in metal 2 to horizontal
-    # metal 3 tracks, and nets that leave their channel climb in metal 4.
+    # Control floorplan, um. Rows of kit gates stand below the core between
+    # routing channels: a pin rises in metal 2 to a horizontal metal 3
+    # track of the channel above its row or drops to the one below, and
+    # nets that reach more than one channel climb in metal 4.
     variable control_plan {
         row_height     2.72
         first_x        1.38
@@ -133,13 +134,8 @@ proc maatilekit::tiler::track_at {channel net} {
 proc maatilekit::tiler::kit_view {gate} {
     variable kit_views
     if {![info exists kit_views]} {
-        set path [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
-        if {![file readable $path]} {
-            error "kit LEF $path is missing"
-        }
-        set handle [open $path r]
-        set text [read $handle]
-        close $handle
+        set text [maatilekit::sizing::text \
+            [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]]
         set kit_views [dict create]
         set macro ""
         set section ""
@@ -246,9 +242,7 @@ proc maatilekit::tiler::covered {box boxes} {
 # ------------------------------------------------------------------------------
 # A pin is reached at a point of its own shape by a contact stack and a
 # metal 1 pad, clear of the gate's and its neighbours' metal 1 and of the
-# rails. Every metal 2 column of a row keeps column_space from the others,
-# because all of them rise through the row to the same channel, and pads
-# that far apart cannot touch. A metal 1 pin takes its via where its own
+# rails. A metal 1 pin takes its via where its own
 # shapes already enclose it, with no pad, because a pad beside a notched
 # pin leaves a notch narrower than the metal 1 spacing. Returns the
 # candidates of one pin, the best point of each column, the nearest to the
@@ -337,11 +331,10 @@ proc maatilekit::tiler::pin_candidates {view pin net x0 blocks} {
     return $candidates
 }
 
-# Columns for every pin of one gate, by depth-first search over each pin's
-# candidates, or an empty list when none fit. A pin rises to the channel
-# above its row or, failing that, drops to the one below. Columns going
-# the same way keep column_space. A rising and a dropping column may share
-# x only where the dropping pin lies a via stack below the rising one.
+# Whether a pin's column clears the columns taken in its row. Columns going
+# the same way keep column_space, because they pass each other's pads, and
+# pads that far apart cannot touch. A rising and a dropping column may
+# share x only where the dropping pin lies a via stack below the rising one.
 proc maatilekit::tiler::column_clear {point taken} {
     set space [control_value column_space]
     set stack 0.46
@@ -365,6 +358,9 @@ proc maatilekit::tiler::column_clear {point taken} {
     return 1
 }
 
+# Columns for every pin of one gate, by depth-first search over each pin's
+# candidates, or an empty list when none fit. A pin rises to the channel
+# above its row or, failing that, drops to the one below.
 proc maatilekit::tiler::gate_access {candidates taken} {
     if {![llength $candidates]} {
         return [list]
@@ -408,9 +404,9 @@ proc maatilekit::tiler::gate_blocks {view x0} {
 # Placement of one row
 # ------------------------------------------------------------------------------
 # Gates are placed left to right on the site grid, each moved right until
-# every pin finds access, with a tap cell wherever the last one lies more
-# than tap_every behind. Returns the placements, the pin accesses and the
-# row's end.
+# every pin finds access, with a tap cell before any gate that would end
+# more than tap_every past the last tap. Returns the placements, the pin
+# accesses and the row's end.
 
 proc maatilekit::tiler::place_row {gates blocked} {
     set site    [control_value site]

@@ -326,10 +326,11 @@ test access-time-8 {an edge inside the last window is timed and one past it is m
 } -result {0 1 1 1}
 
 test access-stage-1 {the clean stand-in's stage times are its set delays} -body {
-    list [near clean stage_gclk_ns 0.30] [near clean stage_wlen_ns 0.90] \
+    list [near clean stage_gclk_ns 0.30] [near clean stage_active_ns 0.55] \
+        [near clean stage_wlgo_ns 0.75] [near clean stage_wlen_ns 0.90] \
         [near clean stage_word_ns 1.00] [near clean stage_sae_ns 1.20] \
         [near clean stage_out_ns 1.60] [near clean stage_outb_ns 1.60]
-} -result {1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1}
 
 test access-stage-2 {a word line that never rises leaves every stage time unprinted} -body {
     list [catch {figure unstaged stage_word_ns}] [catch {figure unstaged stage_gclk_ns}] \

@@ -29,6 +29,8 @@
 
 * CLK to GCLK, WLEN and the word line, and SAE to OUT and OUTB, at half supply
 .param gclk_delay = 0.30n
+.param active_delay = 0.55n
+.param wlgo_delay = 0.75n
 .param wlen_delay = 0.90n
 .param word_delay = 1.00n
 .param out_delay = 0.40n
@@ -174,7 +176,7 @@ VDLB3 DLB3 VGND PWL(0 {vdd} {clock3+0.6n} {vdd} {clock3+1n} {vdd-split3_3} {cloc
 
 .subckt sram64x4 CLK CS WE ADDR0 ADDR1 ADDR2 ADDR3 ADDR4 ADDR5 DIN0 DIN1 DIN2 DIN3 DOUT0 DOUT1 DOUT2 DOUT3 VPWR VGND
 
-* output latch and cycle flop, nets for the initial conditions alone
+* output latch and cycle-flop reset, nets for the initial conditions alone
 RQ0     Q0      VGND  1meg
 RQB0    QB0     VGND  1meg
 RQ1     Q1      VGND  1meg
@@ -183,11 +185,16 @@ RQ2     Q2      VGND  1meg
 RQB2    QB2     VGND  1meg
 RQ3     Q3      VGND  1meg
 RQB3    QB3     VGND  1meg
-RACTIVE ACTIVE  VGND  1meg
 RRST_B  RST_B   VGND  1meg
 
-* gated clock and word-line enable in all three cycles
+* gated clock, cycle flop, WLGO and WLEN in all three cycles
+* ACTIVE is fed through a resistor, because the bench sets it by an
+* initial condition, and ngspice with KLU runs out of memory on an initial
+* condition at a source's own node.
 VGCLK GCLK VGND PWL(0 0 {1n+gclk_delay-50p} 0 {1n+gclk_delay+50p} {vdd} {1n+gclk_delay+2n} {vdd} {1n+gclk_delay+2.1n} 0 {clock2+gclk_delay-50p} 0 {clock2+gclk_delay+50p} {vdd} {clock2+gclk_delay+2n} {vdd} {clock2+gclk_delay+2.1n} 0 {clock3+gclk_delay-50p} 0 {clock3+gclk_delay+50p} {vdd} {clock3+gclk_delay+2n} {vdd} {clock3+gclk_delay+2.1n} 0)
+VACTIVE ACTIVE_DRIVE VGND PWL(0 0 {1n+active_delay-50p} 0 {1n+active_delay+50p} {vdd} {1n+active_delay+1.5n} {vdd} {1n+active_delay+1.6n} 0 {clock2+active_delay-50p} 0 {clock2+active_delay+50p} {vdd} {clock2+active_delay+1.5n} {vdd} {clock2+active_delay+1.6n} 0 {clock3+active_delay-50p} 0 {clock3+active_delay+50p} {vdd} {clock3+active_delay+1.5n} {vdd} {clock3+active_delay+1.6n} 0)
+RACTIVE ACTIVE ACTIVE_DRIVE 1
+VWLGO WLGO VGND PWL(0 0 {1n+wlgo_delay-50p} 0 {1n+wlgo_delay+50p} {vdd} {1n+wlgo_delay+1.5n} {vdd} {1n+wlgo_delay+1.6n} 0 {clock2+wlgo_delay-50p} 0 {clock2+wlgo_delay+50p} {vdd} {clock2+wlgo_delay+1.5n} {vdd} {clock2+wlgo_delay+1.6n} 0 {clock3+wlgo_delay-50p} 0 {clock3+wlgo_delay+50p} {vdd} {clock3+wlgo_delay+1.5n} {vdd} {clock3+wlgo_delay+1.6n} 0)
 VWLEN WLEN VGND PWL(0 0 {1n+wlen_delay-50p} 0 {1n+wlen_delay+50p} {vdd} {1n+wlen_delay+1.5n} {vdd} {1n+wlen_delay+1.6n} 0 {clock2+wlen_delay-50p} 0 {clock2+wlen_delay+50p} {vdd} {clock2+wlen_delay+1.5n} {vdd} {clock2+wlen_delay+1.6n} 0 {clock3+wlen_delay-50p} 0 {clock3+wlen_delay+50p} {vdd} {clock3+wlen_delay+1.5n} {vdd} {clock3+wlen_delay+1.6n} 0)
 
 * bitline precharge, released in each cycle and back after the word line
