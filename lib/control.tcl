@@ -417,6 +417,7 @@ proc maatilekit::tiler::place_row {gates blocked} {
     set columns [lmap column $blocked {list $column 1e3 up}]
     set rails   [list [list -1e3 -0.24 1e3 0.24] [list -1e3 [expr {$height - 0.24}] 1e3 [expr {$height + 0.24}]]]
     set blocks  $rails
+    set pads    [list]
     set placed  [list]
     set access  [list]
     set last_tap -1e3
@@ -434,6 +435,20 @@ proc maatilekit::tiler::place_row {gates blocked} {
             }
             set own_blocks [gate_blocks $view $x]
             set all_blocks [concat $blocks $own_blocks]
+
+            # the gate's own metal 1 must clear the pads already drawn
+            set clear 1
+            foreach block $own_blocks {
+                foreach pad $pads {
+                    if {![apart [lrange $block 0 3] $pad [control_value m1_space]]} {
+                        set clear 0
+                    }
+                }
+            }
+            if {!$clear} {
+                set x [expr {$x + $site}]
+                continue
+            }
             set candidates [list]
             foreach {pin net} $nets {
                 if {![dict exists $view pins $pin]} {
@@ -470,6 +485,7 @@ proc maatilekit::tiler::place_row {gates blocked} {
         lappend placed [list $instance $gate $x]
         set columns $trial_columns
         set blocks  $trial_blocks
+        lappend pads {*}[lmap point $trial_access {dict get $point pad}]
         lappend access {*}$trial_access
         set x [expr {$x + $width}]
     }
