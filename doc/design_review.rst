@@ -18,7 +18,8 @@ were found in building and simulating the array core. A1 and A2 were found
 in timing the clocked control on the extracted macro. M1 to M7 come from one
 reviewer's reading of the control and its clocking, which differ from the
 plan (the input registers are clocked by the gated clock and CS is not
-registered), made with ngspice probes of the macro schematic.
+registered), made with ngspice probes of the macro schematic. M8 to M11
+come from a second reading of the control as built, made the same way.
 
 .. list-table::
    :header-rows: 1
@@ -307,7 +308,8 @@ registered), made with ngspice probes of the macro schematic.
      - The control is timed on the extracted macro alone. The sense delay
        chain was removed (SAE follows WLEN), the decode delay cut to one
        buf_1, and the cycle flop, clock gate, output latch and buffers made
-       stronger, which gave 4.9 ns there. The schematic is used only for
+       stronger. The control as built gives 5.015 ns there (macro
+       datasheet, section 5.2). The schematic is used only for
        logic and for the stage-delay comparison, on both sides alike.
      - Specification row access on the extracted macro at six points, and
        the project row decode_margin, which keeps WLEN after the
@@ -376,9 +378,10 @@ registered), made with ngspice probes of the macro schematic.
      - low
      - No change. The word line's metal 3 has about 7 ohm against its
        driver's 4.4 kohm (array core datasheet, section 7).
-     - The "rc" access run at ss outside CI (macro datasheet, section 7):
-       the least split falls from 111.5 to 108.1 mV at 125 C. Column 3 of
-       bit 3, at the far end, is still not read, and is a listed miss.
+     - The "rc" access run at ss outside CI (macro datasheet, section 7.1):
+       the least split is 112.6 mV at 125 C against 111.6 mV without the
+       resistance. Column 3 of bit 3, at the far end, is still not read,
+       and is a listed miss.
    * - M6
      - At power-up the cycle flop may come up high and run one cycle on
        random inputs, and the output latch may sit between its states. The
@@ -404,6 +407,58 @@ registered), made with ngspice probes of the macro schematic.
        and the modes bench must sweep SLEEP from the edge to past RST_B.
      - Not built yet (``maatilekit:macro:control``,
        ``sram64x4:spec:modes``).
+
+   * - M8
+     - The clock gate's enable CE rises when RST_B returns, while CLK may be
+       low. At ff and -40 C on the schematic, an edge 0.091 ns after RST_B
+       returned was served with GCLK 0.207 to 0.221 ns after CLK instead of
+       0.105 ns, and the address register took an ADDR2 change made 0.2 ns
+       after CLK. An edge 0.1 ps earlier was ignored cleanly.
+     - medium
+     - Not fixed in this revision. The datasheet no longer presents early
+       edges as harmless and requires edges to keep the shortest cycle
+       time apart. The fix planned with the sleep circuit's wake-ready is
+       to change CE only while the gate's latch is shut, for example by
+       registering the idle term on the falling CLK edge.
+     - Not covered. The pattern bench must measure the shortest cycle, and
+       control.test must sweep an edge across the return of RST_B and
+       check that every served edge takes the inputs present at CLK.
+   * - M9
+     - The enable gate lengthens the CS setup. At ss and -40 C on the
+       schematic, CS to CE takes 0.159 ns, GCLK moved by 18 ps with CS
+       rising 0.30 ns before CLK, and an edge with CS rising 0.20 ns before
+       was not served. The access bench holds CS high throughout.
+     - medium
+     - The datasheet states that the bench's 0.5 ns input timing does not
+       cover CS. CS setup must be characterised on the extracted macro,
+       with its limit where GCLK moves by 20 ps.
+     - Not built yet (``maatilekit:view:liberty``,
+       ``maatilekit:view:arcs``).
+   * - M10
+     - SAE fires 0.293 ns after the word line at ss and 125 C (extracted),
+       so the split at SAE follows gate delays, not the cell's current. A
+       DC probe at ss, 1.62 V and 125 C lowered the read current from 75.1
+       to 56.4 uA with the access gate 192 mV low, three single-device
+       sigmas. Scaled by that current, the nominal 111.6 mV split would be
+       about 84 mV, below the stretch row's 90 mV.
+     - medium
+     - No change in this revision, because a later SAE adds its delay to
+       the access, which leaves 0.400 ns at ss and -40 C with wiring
+       resistance (macro datasheet, section 7.1). A replica-bitline timer,
+       planned for the next release, makes SAE follow the cell's current.
+     - Mismatch run of the access bench at ss and 125 C outside CI (macro
+       datasheet, section 7.2). Every read of ten samples was right, but
+       the split fell below 90 mV in two of them (least 77.8 mV), so the
+       finding stands. Not in CI.
+   * - M11
+     - In a read that returns the value DOUT holds, a split near the
+       amplifier's offset can pulse the other amplifier output. With a
+       1 mV split the nor2_2 latch's Q fell to 0 and recovered (schematic,
+       ss and 125 C). With 10 mV it held.
+     - low
+     - No change to the circuit. The datasheet says that DOUT can glitch
+       in such a read.
+     - Not covered. The access bench reads only complemented data.
 
 2. Clock Gate Enable Near a CLK Edge
 ====================================

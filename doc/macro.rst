@@ -130,10 +130,17 @@ parameter check, so no sign-off run at ss could simulate them.
 
 The clock gate's enable is CE = CS AND NOT ACTIVE AND RST_B (XCE, an
 and3b_1). A CLK edge that comes before the running cycle has reset, which
-is three delay cells after the word line has fallen, gives no GCLK pulse.
-Such an edge is ignored, never executed, and the registers keep the
-running cycle's address and data. The wake-ready signal of the sleep
-circuit is to join this enable.
+is three delay cells and an inverter after WLGO has fallen, gives no GCLK
+pulse. Such an edge is ignored, and the registers keep the running
+cycle's address and data. The wake-ready signal of the sleep circuit is
+to join this enable.
+
+The gating is a guard, not a mode of operation. CE rises when RST_B
+returns, while CLK may be low, and an edge within about 0.1 ns of that
+meets the clock gate's latch while its enable changes. Such an edge is
+served late, and the registers can take inputs that changed after CLK
+(design review, row M8). Edges must therefore keep at least the shortest
+cycle time apart.
 
 3.4 Operating rules
 -------------------
@@ -145,14 +152,13 @@ The rules below hold for the user of the macro.
 2. ADDR, DIN and WE are captured on GCLK, which follows CLK by the clock
    gate's delay. Their setup and hold, the setup of CS, and the least CLK
    high time are not characterised yet. What has been run is the access
-   bench's timing: inputs change 0.5 ns before each rising edge and hold
-   until 0.5 ns before the next, and CLK is high for 5 ns of each 10 ns
-   cycle.
-3. An edge that comes before the running cycle has reset is ignored
-   (section 3.3), so the cycle time must be at least that long for every
-   edge to be served. The access bench uses 10 ns at every point. The
-   shortest cycle is measured with the pattern bench, which is not built
-   yet.
+   bench's timing: ADDR, DIN and WE change 0.5 ns before each rising edge
+   and hold until 0.5 ns before the next, and CLK is high for 5 ns of each
+   10 ns cycle. The bench holds CS high throughout, so it says nothing of
+   CS setup, which the enable gate lengthens (design review, row M9).
+3. Edges must keep at least the shortest cycle time apart (section 3.3).
+   The access bench uses 10 ns at every point. The shortest cycle is
+   measured with the pattern bench, which is not built yet.
 4. At power-up the cycle flop may come up high and run one cycle on
    whatever its registers hold, and the output latch may sit between its
    states. DOUT is undefined until the first read, and the first edge
@@ -166,6 +172,12 @@ Both amplifier outputs are low while SAE is low, so the latch holds through
 writes, through deselected edges and between reads. A buf_4 drives DOUTb.
 A rising DOUT passes both gates of the latch and a falling one passes one,
 so a rising edge is the slower of the two.
+
+In a read that returns the value DOUT already holds, a split near the
+amplifier's offset can raise the other output for a moment while the
+amplifier resolves. DOUT can then glitch before it settles at the value
+read (design review, row M11). The access bench reads only complemented
+data, so it does not see this.
 
 4 Layout
 ========
@@ -205,7 +217,7 @@ which hold no metal 4 of their own. D of the cycle flop is tied high by its
 track onto the VPWR strap.
 
 The macro passes drc, lvs and pex in ``signoff run
-signoff/sram64x4.toml`` (section 5 names the run).
+signoff/sram64x4.toml`` (section 5.2 names the run).
 
 5 Access Time
 =============
@@ -241,8 +253,14 @@ t_rise_ns      the same, worst over the rising edges
 t_fall_ns      the same, worst over the falling edges
 bl_split_mv    data-line split at the amplifier input when SAE passes 50 %,
                least over both reads and every bit
-stage_*_ns     CLK at 50 % to GCLK, WLEN, the read row's word line, SAE, OUT and
-               OUTB at 50 % in the first read
+stage_*_ns     CLK at 50 % to GCLK, ACTIVE, WLGO, WLEN, the read row's word line,
+               SAE, OUT and OUTB at 50 % in the first read
+write_window   the written row's word line at 50 %, rising to falling, in the
+_ns            write
+precharge_gap  that word line falling through 50 % to PCH_B falling through
+_ns            50 %
+decode_margin  WLEN rising through 50 % after the last predecoded line of the
+_ns            third cycle's new address crosses 50 %
 =============  ==================================================================
 
 An edge is timed only where the bit stands on its old side of 10 % and
@@ -266,18 +284,19 @@ section (``signoff run signoff/sram64x4.toml``, bench access).
 Point      t_access    t_rise      t_fall      bl_split
            (ns)        (ns)        (ns)        (mV)
 =========  ==========  ==========  ==========  ============
-tt -40 C   3.006       3.006       2.864       167.8
-tt 125 C   3.058       3.058       2.937       118.3
-ss -40 C   5.015       5.015       4.741       150.8
-ss 125 C   4.618       4.618       4.423       111.5
-ff -40 C   2.168       2.168       2.065       231.4
-ff 125 C   2.422       2.422       2.326       197.1
+tt -40 C   3.007       3.007       2.864       168.0
+tt 125 C   3.057       3.057       2.937       118.3
+ss -40 C   5.015       5.015       4.742       150.9
+ss 125 C   4.617       4.617       4.423       111.6
+ff -40 C   2.168       2.168       2.065       231.5
+ff 125 C   2.421       2.421       2.326       197.2
 =========  ==========  ==========  ==========  ============
 
 The rising DOUT edge is the slower at every point, because it passes both
 gates of the output latch. The slowest access, 5.015 ns at ss and -40 C,
-leaves 0.985 ns to the 6 ns row. The least split, 111.5 mV at ss and
-125 C, is 21.5 mV above the 90 mV of six offset sigmas.
+leaves 0.985 ns to the 6 ns row. The least split, 111.6 mV at ss and
+125 C, is 21.6 mV above the 90 mV of six offset sigmas with nominal
+devices. Section 7.2 gives it under mismatch.
 
 The same run gave the write and decode figures below.
 
@@ -285,16 +304,16 @@ The same run gave the write and decode figures below.
 Point      Write window  Precharge gap    Decode margin
            (ns)          (ns)             (ns)
 =========  ============  ===============  ===============
-tt -40 C   2.260         0.527            0.228
-tt 125 C   2.255         0.556            0.231
-ss -40 C   3.807         0.967            0.380
-ss 125 C   3.401         0.897            0.353
-ff -40 C   1.548         0.343            0.151
-ff 125 C   1.668         0.381            0.174
+tt -40 C   2.259         0.530            0.227
+tt 125 C   2.254         0.559            0.231
+ss -40 C   3.807         0.971            0.378
+ss 125 C   3.401         0.901            0.352
+ff -40 C   1.547         0.344            0.151
+ff 125 C   1.668         0.383            0.174
 =========  ============  ===============  ===============
 
 The write window is shortest at ff, where the delay cells are fastest, and
-still 0.548 ns longer than the 1.0 ns that the slice bench proves enough
+still 0.547 ns longer than the 1.0 ns that the slice bench proves enough
 for the slowest write with three sigmas of mismatch (column periphery
 datasheet, section 7).
 
@@ -311,31 +330,31 @@ it covers.
 Stage                       CLK to     Stage       Budget (ns)
                             (ns)       (ns)
 ==========================  =========  ==========  ==================================
-clock gate (GCLK)           0.351      0.351       CLK to flip-flop output, 0.75
-cycle flop (ACTIVE)         1.153      0.802
-decode delay (WLGO)         1.759      0.606       predecode, decode and word-line
+clock gate (GCLK)           0.350      0.350       CLK to flip-flop output, 0.75
+cycle flop (ACTIVE)         1.152      0.802
+decode delay (WLGO)         1.759      0.607       predecode, decode and word-line
                                                    driver, 0.8
-WLEN buffer (WLEN)          2.085      0.326
-word-line driver (WL5)      2.545      0.460
-SAE gate and buffer (SAE)   2.839      0.294       word line to split 0.2, SAE
+WLEN buffer (WLEN)          2.084      0.325
+word-line driver (WL5)      2.545      0.461
+SAE gate and buffer (SAE)   2.838      0.293       word line to split 0.2, SAE
                                                    margin 0.6
-sense amplifier (OUT)       3.988      1.149       amplifier and latch, 0.5
-output latch and buffer     4.618      0.630       output buffer, 0.4
+sense amplifier (OUT)       3.988      1.150       amplifier and latch, 0.5
+output latch and buffer     4.617      0.629       output buffer, 0.4
 (DOUT rising)
-total                       4.618                  3.25
+total                       4.617                  3.25
 ==========================  =========  ==========  ==================================
 
-The access is 1.37 ns over the plan's 3.25 ns and 1.38 ns inside the
+The access is 1.367 ns over the plan's 3.25 ns and 1.383 ns inside the
 specification's 6 ns. Two stages take most of the difference:
 
-1. The sense amplifier takes 1.149 ns against the plan's 0.5 ns for the
+1. The sense amplifier takes 1.150 ns against the plan's 0.5 ns for the
    amplifier and the latch together. It decides in up to 1.24 ns at ss and
    125 C with a 90 mV split (design review, row S1). A faster amplifier,
    such as the continuous-time amplifier of the next release, would save
    up to about 0.65 ns of this stage if it decided in the plan's 0.5 ns.
-2. The path from GCLK to WLEN takes 1.734 ns, of which 0.606 ns is the
+2. The path from GCLK to WLEN takes 1.734 ns, of which 0.607 ns is the
    decode delay (buf_1 and and2_1). It only keeps WLEN behind the
-   predecoded lines (decode_margin 0.353 ns here). Registering the
+   predecoded lines (decode_margin 0.352 ns here). Registering the
    predecoded lines instead of the address, so that they settle with
    ACTIVE, would let WLEN follow ACTIVE through the buffer alone.
 
@@ -343,7 +362,7 @@ With both, the access at ss and 125 C would come to about 3.4 ns, near
 the plan's figure. These savings are estimates from the stage table, not
 runs.
 
-COLEN rises with ACTIVE, which the same run gives 1.153 ns after CLK at
+COLEN rises with ACTIVE, which the same run gives 1.152 ns after CLK at
 ss and 125 C, 1.686 ns before SAE. The column select passes 90 % at most
 0.883 ns after COLEN (array core datasheet, section 8), so the mux is open
 well before the amplifier fires, although the core's stretch row
@@ -357,8 +376,10 @@ stage delays, each measured in a short run of its own gates and loads
 (``make access-stages``, sizing/access_stages.tcl). The comparison is made
 on the schematic on both sides, because the kit's gate netlists give no
 diffusion areas (design review, row A1) and only the schematic can be cut
-into stages. The access bench ran on the macro schematic there, and the
-script compared its log with the sums, as the table below gives.
+into stages. The access bench ran on the macro schematic there, with the model
+header, the kit's gates and cells/sram64x4.spice put before it as
+tests/decode.test assembles a deck, and ``tclsh sizing/access_stages.tcl
+--figures`` compared its log with the sums, as the table below gives.
 
 ==============================  ============  ============
 Stage                           Rise (ns)     Fall (ns)
@@ -380,43 +401,79 @@ The comparison fails past 25 %, so a factor of 2 in either figure, or a
 figure missing for either edge, fails it (tests access_stages-compare-1
 to -6 and access_stages-figures-2). The amplifier's stage holds its data
 lines at fixed levels (219 mV apart at a 1.571 V common mode, the least
-split of the bench's schematic run) and takes 1.006 ns, against 0.743 ns
+split of a schematic run of the bench made before the enable gate XCE
+was added, against 225.8 mV in the run of the table) and takes 1.006 ns, against 0.743 ns
 inside the bench, where the split keeps growing while the amplifier
 decides. That stage makes the whole 10 % difference. The rising and
 falling edges differ by only about 4 %, so the 25 % bound does not catch
 two swapped edges of this macro, and the edges are compared each with its
 own sum.
 
-On the extracted macro the same access takes 4.618 ns (section 5.2),
+On the extracted macro the same access takes 4.617 ns (section 5.2),
 1.79 times the schematic's, for the reason of row A1.
 
-7 Wiring Resistance
-===================
+7 Runs Outside CI
+=================
+
+7.1 Wiring resistance
+---------------------
 
 CI extracts the macro with capacitance only. The run ``signoff sim
 signoff/sram64x4.toml access --corner ss -D extraction=rc`` extracts it
-with wiring resistance as well (35,941 resistors) and runs the access
-bench at ss, 1.62 V, at both temperatures. It took 19 min 44 s on two
+with wiring resistance as well (35,954 resistors) and runs the access
+bench at ss, 1.62 V, at both temperatures. It took 26 min 26 s on two
 threads. Its figures are set beside those of the capacitance-only
 extraction of the same layout below.
 
-===========================  ==============  ==============  =============
+===========================  ==============  ==============  ===============
 Figure                       ss -40 C        ss 125 C        Change
                              (c / rc)        (c / rc)
-===========================  ==============  ==============  =============
-t_access_ns                  5.015 / 5.597   4.618 / 5.051   +11.6 %, +9.4 %
-t_fall_ns                    4.741 / 5.277   4.423 / 4.828
-bl_split_mv                  150.8 / 149.4   111.5 / 108.1   -0.9 %, -3.0 %
-stage_sae_ns                 3.223 / 3.576   2.839 / 3.093
-decode_margin_ns             0.380 / 0.387   0.353 / 0.357
-write_window_ns              3.807 / 4.086   3.401 / 3.604
-===========================  ==============  ==============  =============
+===========================  ==============  ==============  ===============
+t_access_ns                  5.015 / 5.600   4.617 / 5.051   +11.7 %, +9.4 %
+t_fall_ns                    4.742 / 5.284   4.423 / 4.831
+bl_split_mv                  150.9 / 153.9   111.6 / 112.6   +2.0 %, +0.9 %
+stage_sae_ns                 3.223 / 3.582   2.838 / 3.094
+decode_margin_ns             0.378 / 0.386   0.352 / 0.356
+write_window_ns              3.807 / 4.085   3.401 / 3.603
+===========================  ==============  ==============  ===============
 
 Wiring resistance slows the access by 9 to 12 %, close to the 9 to 14 %
-that the sign-off command gives for a sky130 gate, and leaves 0.403 ns to the 6 ns
-row at ss and -40 C. The split falls by at most 3.4 mV, because SAE and the
-word line are slowed alike. The bench reads columns 1 and 2 of every bit,
-so column 3 of bit 3, at the word line's far end, is not read.
+that the sign-off command gives for a sky130 gate, and leaves 0.400 ns to
+the 6 ns row at ss and -40 C. The split grows by at most 3.0 mV, because
+SAE and the word line are slowed alike. The bench reads columns 1 and 2
+of every bit, so column 3 of bit 3, at the word line's far end, is not
+read.
+
+7.2 Mismatch
+------------
+
+The run ``signoff sim signoff/sram64x4.toml access --corner ss --samples
+10`` gives the access bench ten fixed-seed mismatch samples of the
+extracted macro at ss, 1.62 V and 125 C, outside CI. It took 4 min 8 s
+on four threads. Its figures are listed below.
+
+======  ===========  ============  ==================
+Sample  t_access     bl_split      Wrong DOUT edges
+        (ns)         (mV)
+======  ===========  ============  ==================
+1       4.619        104.3         0
+2       4.641        137.1         0
+3       4.589        77.8          0
+4       4.634        128.0         0
+5       4.742        104.4         0
+6       4.612        115.2         0
+7       4.584        82.5          0
+8       4.689        102.1         0
+9       4.737        94.5          0
+10      4.648        125.9         0
+======  ===========  ============  ==================
+
+Every read returned its word, and the access stayed within 4.58 to
+4.74 ns. The split fell below 90 mV in two samples of ten, to 77.8 mV, as
+design review row M10 expects, because SAE follows gate delays and not
+the read current. 77.8 mV is still 8.7 times the amplifier's offset
+sigma at ss and 125 C (8.97 mV, design review section 3), but the stretch
+row's 90 mV does not hold under mismatch.
 
 8 Open Items
 ============
@@ -427,8 +484,9 @@ The items below are not measured in this revision.
    wait for the Liberty views (design review, rows M2 and M3).
 2. The shortest cycle time at each corner waits for the pattern bench.
 3. The access bench runs on the capacitance-only extraction in CI. The
-   "rc" run of section 7 is made outside CI, at ss only.
-4. The access bench runs without mismatch, and not at the sf and fs
-   corners.
+   "rc" run of section 7.1 is made outside CI, at ss only.
+4. The access bench runs without mismatch in CI. Ten mismatch samples at
+   ss and 125 C were run outside it (section 7.2), and no run was made at
+   the sf and fs corners.
 5. The sleep circuit, the SLEEP port and the wake-ready input of the clock
    gate's enable are not built.
