@@ -61,9 +61,11 @@ come from a second reading of the control as built, made the same way.
        minimum cycle, leakage takes its three patterns in one run, each fault
        rebuilds only its cell, and the macro is extracted with capacitance
        only in CI.
-     - The CI wall time printed by every CI run. The 2-core timetable is not
-       kept yet, because the macro is not extracted yet. The array core's
-       benches run with the parser and solver settings of P2.
+     - The CI wall time printed by every CI run, and the 2-core timetable
+       (CI timetable, section 2): 2897 s on a clean clone of
+       decba90, inside 60 minutes but over the 45-minute target, before
+       the pattern bench. The benches run with the parser and solver
+       settings of P2.
    * - R4
      - A StrongARM latch with minimum latch devices has about 190 mV of offset
        sigma whatever its input pair, and a single Pelgrom coefficient
