@@ -58,10 +58,11 @@ tracks of the control's channels.
 The clock gate's latch is open while CLK is low and holds its enable CE
 while CLK is high, so GCLK is either a full copy of the CLK high phase or
 stays low. CS may change while CLK is high without cutting or lengthening
-the internal pulse. CE is CS while no cycle runs (section 3.3). The input registers are listed below. They are clocked by GCLK, so
-their setup and hold are measured from GCLK, which follows CLK by the
-clock gate's delay. The wake-ready signal of the sleep circuit is to join
-CS at the gate's enable.
+the internal pulse. CE is CS while no cycle runs (section 3.3). The input
+registers are listed below. They are clocked by GCLK, so their setup and
+hold are measured from GCLK, which follows CLK by the clock gate's delay.
+The wake-ready signal of the sleep circuit is to join CS at the gate's
+enable.
 
 ===========  =========  ==========  =====================================
 Instance     Kit cell   Captures    Drives
@@ -116,10 +117,11 @@ A cycle runs as follows.
 6. The reset chain clears the cycle flop three delay cells after WLGO. WLGO,
    and so WLEN, SAE and WDEN, fall at once. PCH_B and DPCH_B fall one delay
    cell later, after the word line is down, and the bitlines and data lines
-   precharge. RST_B returns high three delay cells after WLGO fell.
+   precharge. RST_B returns high three delay cells and an inverter after
+   WLGO fell.
 
 The word-line pulse of a write is as long as that of a read. It lasts at
-least the write window of 1.0 ns at every point (section 5).
+least the write window of 1.0 ns at every point (section 5.2).
 
 The delay cells dlygate4sd1, 2 and 3 are not used. They hold
 high-threshold pfets whose ss model parameters stop ngspice in its
