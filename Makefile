@@ -57,6 +57,7 @@ benches:
 	tclsh benches/slice_deck.tcl
 	tclsh benches/decode_deck.tcl
 	tclsh benches/access_deck.tcl
+	tclsh benches/pattern_deck.tcl
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

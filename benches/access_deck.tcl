@@ -196,8 +196,6 @@ lappend lines ""
 # ------------------------------------------------------------------------------
 # Initial state
 # ------------------------------------------------------------------------------
-# Bit b of address a lives in slice pair b/2, half b%2, at row a/4 and
-# column a%4.
 
 lappend lines $rule "* Initial state" $rule
 set address [lindex $cycles 0 1]
@@ -206,31 +204,7 @@ lappend lines "* Word $address holds [pattern [dict get $initial $address]], the
               "* Every other word and the output latch hold [pattern $background], and the cycle" \
               "* flop is idle." ""
 
-proc level {value} {
-    return [expr {$value ? "{vdd}" : "0"}]
-}
-
-for {set index 0} {$index < $bits} {incr index} {
-    set cell "xdut.xcore.xs[expr {$index / 2}].x[expr {$index % 2}]"
-    for {set row 0} {$row < $rows} {incr row} {
-        set nodes [list]
-        for {set column 0} {$column < $columns} {incr column} {
-            set value [bit [dict get $initial [expr {4 * $row + $column}]] $index]
-            lappend nodes "v($cell.q${row}_$column)=[level $value]" \
-                          "v($cell.qb${row}_$column)=[level [expr {!$value}]]"
-        }
-        lappend lines ".ic [join $nodes { }]"
-    }
-}
-set nodes [list]
-for {set index 0} {$index < $bits} {incr index} {
-    set value [bit $background $index]
-    lappend nodes "v(xdut.q$index)=[level $value]" "v(xdut.qb$index)=[level [expr {!$value}]]"
-}
-# RST_B is held low in the operating point as well, because a level forced
-# on ACTIVE alone leaves the cycle flop's inner latches as they fall, and
-# the flop can then start a cycle before the first edge.
-lappend lines ".ic [join $nodes { }] v(xdut.active)=0 v(xdut.rst_b)=0" ""
+lappend lines {*}[maatilekit::spice::memory_ic $initial $background $rows $columns $bits] ""
 
 # ------------------------------------------------------------------------------
 # Control

@@ -252,9 +252,74 @@ proc maatilekit::spice::pwl {steps initial edge} {
         lappend points [format "%.3fn %s" [expr {$time + $edge}] [expr {$next ? {{vdd}} : 0}]]
         set level $next
     }
+    return [pwl_text $points]
+}
+
+proc maatilekit::spice::pwl_text {points} {
     set lines [list]
     for {set index 0} {$index < [llength $points]} {incr index 4} {
         lappend lines "+ [join [lrange $points $index [expr {$index + 3}]] {  }]"
     }
     return "PWL(\n[join $lines \n] )"
+}
+
+# ------------------------------------------------------------------------------
+# Piecewise-linear source timed in clock periods
+# ------------------------------------------------------------------------------
+# steps is a list of (cycle, offset in ns, level) triples. A change is drawn
+# at cycle times the deck's parameter period plus the offset, so that one
+# deck runs at whatever period the deck sets. The cycle may be fractional
+# (2.5 for the middle of the third cycle).
+
+proc maatilekit::spice::pwl_cycles {steps initial edge} {
+    set level  $initial
+    set points [list "0 [expr {$level ? {{vdd}} : 0}]"]
+    foreach {cycle offset next} $steps {
+        if {$next == $level} {
+            continue
+        }
+        foreach time [list $offset [expr {$offset + $edge}]] value [list $level $next] {
+            lappend points [format "{%g*period+%.3fn} %s" $cycle $time \
+                [expr {$value ? {{vdd}} : 0}]]
+        }
+        set level $next
+    }
+    return [pwl_text $points]
+}
+
+# ------------------------------------------------------------------------------
+# Initial state of the macro's array and output latch
+# ------------------------------------------------------------------------------
+# memory maps each address to its word. Bit b of address a lives in slice
+# pair b/2, half b%2, at row a/columns and column a%columns.
+
+proc maatilekit::spice::memory_ic {memory latch rows columns bits} {
+    set lines [list]
+    for {set index 0} {$index < $bits} {incr index} {
+        set cell "xdut.xcore.xs[expr {$index / 2}].x[expr {$index % 2}]"
+        for {set row 0} {$row < $rows} {incr row} {
+            set nodes [list]
+            for {set column 0} {$column < $columns} {incr column} {
+                set value [expr {([dict get $memory [expr {$columns * $row + $column}]] >> $index) & 1}]
+                lappend nodes "v($cell.q${row}_$column)=[level $value]" \
+                              "v($cell.qb${row}_$column)=[level [expr {!$value}]]"
+            }
+            lappend lines ".ic [join $nodes { }]"
+        }
+    }
+
+    # RST_B is held low in the operating point as well, because a level
+    # forced on ACTIVE alone leaves the cycle flop's inner latches as they
+    # fall, and the flop can then start a cycle before the first edge.
+    set nodes [list]
+    for {set index 0} {$index < $bits} {incr index} {
+        set value [expr {($latch >> $index) & 1}]
+        lappend nodes "v(xdut.q$index)=[level $value]" "v(xdut.qb$index)=[level [expr {!$value}]]"
+    }
+    lappend lines ".ic [join $nodes { }] v(xdut.active)=0 v(xdut.rst_b)=0"
+    return $lines
+}
+
+proc maatilekit::spice::level {value} {
+    return [expr {$value ? "{vdd}" : "0"}]
 }

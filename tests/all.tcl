@@ -28,21 +28,51 @@ if {[file exists $path]} {
 # ------------------------------------------------------------------------------
 # Run each suite in its own interpreter
 # ------------------------------------------------------------------------------
+# Two suites run at a time, one for each core of the CI machine, and their
+# outputs are judged in the order of the suite names once all have ended.
 
 set passed    0
 set failed    0
 set missed    0
 set broken    [list]
+set jobs      2
 set selection [lindex $argv 0]
 if {$selection eq ""} {
     set selection *
 }
 
-foreach suite [lsort [glob -directory $here $selection.test]] {
+proc reap {pipe suite} {
+    global outputs running
+    append outputs($suite) [read $pipe]
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    if {[catch {close $pipe} problem]} {
+        append outputs($suite) "\n$problem"
+    }
+    incr running -1
+}
+
+set suites  [lsort [glob -directory $here $selection.test]]
+set queue   $suites
+set running 0
+while {[llength $queue] > 0 || $running > 0} {
+    while {[llength $queue] > 0 && $running < $jobs} {
+        set suite [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+        set outputs($suite) ""
+        set pipe [open |[list [info nameofexecutable] $suite -verbose e 2>@1] r]
+        fconfigure $pipe -blocking 0
+        fileevent $pipe readable [list reap $pipe $suite]
+        incr running
+    }
+    vwait running
+}
+
+foreach suite $suites {
     set name [file tail $suite]
-    set status [catch {
-        exec [info nameofexecutable] $suite -verbose e 2>@1
-    } output]
+    set output $outputs($suite)
     puts $output
 
     set summary ""

@@ -1,0 +1,418 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------------------
+# pattern_deck.tcl   types out the pattern bench of the macro
+# ------------------------------------------------------------------------------
+
+set folder  [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname $folder] lib]
+package require maatilekit
+
+set rows    16
+set columns 4
+set bits    4
+set load    20f
+set output  [file join $folder pattern.sp]
+
+# ------------------------------------------------------------------------------
+# Cycle time of each corner in ns
+# ------------------------------------------------------------------------------
+# The shortest cycle at which the pattern passes was found at each corner
+# outside CI by sizing/min_cycle.tcl. The bench runs at that cycle plus the
+# margin, rounded up to 0.1 ns. The deck picks its corner by the supply,
+# which differs at every corner.
+
+set shortest [dict create ss 8.0 tt 5.5 ff 4.0]
+set supplies [dict create ss 1.62 tt 1.80 ff 1.98]
+set margin   0.10
+
+# ------------------------------------------------------------------------------
+# Timing within a cycle in ns
+# ------------------------------------------------------------------------------
+# CLK rises through half supply at clock plus whole periods, and the inputs
+# of a cycle change setup before its edge, CS cs_setup before it. The run
+# stops one period after the last edge, where the last read is sampled.
+
+set timing [dict create \
+    clock    1.0 \
+    setup    0.5 \
+    cs_setup 0.5 \
+    edge     0.1 \
+    step     0.02 \
+    longest  0.1]
+
+# ------------------------------------------------------------------------------
+# Cycles
+# ------------------------------------------------------------------------------
+# Each cycle is an operation, an address and, for a write or a deselected
+# edge, the data. The corner words 0, 3, 60 and 63 are written with 0101,
+# read, written with 1010 and read again. For each address bit one word
+# next to a corner word in that bit alone is written with the other data
+# after the corner word and before its read, so that a lost or joined
+# address bit returns the neighbour's data. Cycle 16 is an edge with CS low
+# and WE high, to word 44 with the complement of what words 0 and 44 hold,
+# and both words are read again later. Consecutive reads return
+# complementary words, so that every read changes every DOUT bit.
+
+set cycles {
+    {write    0 0x5}
+    {write    3 0x5}
+    {write   60 0x5}
+    {write   63 0x5}
+    {write    1 0xA}
+    {write   59 0xA}
+    {write   44 0xA}
+    {read     0}
+    {read     1}
+    {read    63}
+    {read    59}
+    {read    60}
+    {read    44}
+    {read     3}
+    {write    0 0xA}
+    {deselect 44 0x5}
+    {write    3 0xA}
+    {write   60 0xA}
+    {write   63 0xA}
+    {write   61 0x5}
+    {write   11 0x5}
+    {write   32 0x5}
+    {write   56 0x5}
+    {read     0}
+    {read    32}
+    {read    44}
+    {read    61}
+    {read    63}
+    {read    11}
+    {read     3}
+    {read    56}
+    {read    60}
+}
+set corners {0 3 60 63}
+
+# ------------------------------------------------------------------------------
+# Arguments
+# ------------------------------------------------------------------------------
+# A test may write the deck elsewhere. The cycle search gives one period
+# for every corner, and may move CS earlier.
+
+set period ""
+if {[llength $argv] % 2} {
+    error "option [lindex $argv end] has no value"
+}
+foreach {option value} $argv {
+    switch -- $option {
+        --output { set output $value }
+        --period {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "period $value is not a positive number of ns"
+            }
+            set period $value
+        }
+        --cs-setup {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "CS setup $value is not a positive number of ns"
+            }
+            dict set timing cs_setup $value
+        }
+        default  { error "unknown option $option" }
+    }
+}
+
+proc bit {word index} {
+    return [expr {($word >> $index) & 1}]
+}
+
+proc pattern {word} {
+    global bits
+    set text ""
+    for {set index [expr {$bits - 1}]} {$index >= 0} {incr index -1} {
+        append text [bit $word $index]
+    }
+    return $text
+}
+
+proc bench_period {corner} {
+    global shortest margin
+    return [expr {ceil(10.0 * [dict get $shortest $corner] * (1.0 + $margin) - 1e-9) / 10.0}]
+}
+
+# ------------------------------------------------------------------------------
+# Expected reads
+# ------------------------------------------------------------------------------
+
+set plan       [maatilekit::pattern::plan $cycles $corners $bits [expr {$rows * $columns}]]
+set initial    [dict get $plan initial]
+set reads      [dict get $plan reads]
+set background [dict get $plan background]
+set rereads    [dict get $plan rereads]
+
+# ------------------------------------------------------------------------------
+# Piecewise-linear sources
+# ------------------------------------------------------------------------------
+# Steps are given at their half-supply points and drawn with the common
+# edge time, so that CLK crosses half supply exactly at its edge. Cycle k,
+# counted from 1, starts k - 1 periods after the first edge.
+
+set edge   [dict get $timing edge]
+set clock  [expr {[dict get $timing clock] - $edge / 2.0}]
+set change [expr {$clock - [dict get $timing setup]}]
+set select [expr {$clock - [dict get $timing cs_setup]}]
+
+set steps [dict create CLK {} CS {} WE {}]
+for {set index 0} {$index < 6} {incr index} {
+    dict set steps ADDR$index {}
+}
+for {set index 0} {$index < $bits} {incr index} {
+    dict set steps DIN$index {}
+}
+
+set number 0
+foreach entry $cycles {
+    lassign $entry operation address data
+    dict lappend steps CLK $number $clock 1 [expr {$number + 0.5}] $clock 0
+    dict lappend steps CS  $number $select [expr {$operation ne "deselect"}]
+    dict lappend steps WE  $number $change [expr {$operation ne "read"}]
+    for {set index 0} {$index < 6} {incr index} {
+        dict lappend steps ADDR$index $number $change [bit $address $index]
+    }
+    if {$operation ne "read"} {
+        for {set index 0} {$index < $bits} {incr index} {
+            dict lappend steps DIN$index $number $change [bit $data $index]
+        }
+    }
+    incr number
+}
+
+# The transient runs one longest step past the last sample, because ngspice
+# cannot find a value at the very end of the run.
+set finish [format "{%d*period+%.3fn}" [llength $cycles] \
+    [expr {[dict get $timing clock] + [dict get $timing longest]}]]
+
+# ------------------------------------------------------------------------------
+# Deck text
+# ------------------------------------------------------------------------------
+
+set ports {CLK CS WE ADDR0 ADDR1 ADDR2 ADDR3 ADDR4 ADDR5 DIN0 DIN1 DIN2 DIN3
+           DOUT0 DOUT1 DOUT2 DOUT3 VPWR VGND}
+set rule "* [string repeat - 78]"
+
+set lines [list "* pattern.sp   32-cycle write and read pattern through sram64x4 at the shortest cycle"]
+lappend lines "* generated by benches/pattern_deck.tcl, do not edit; rerun make benches" \
+              "* [llength $cycles] cycles, [llength $reads] reads,\
+                [string map {f { fF}} $load] on each DOUT" ""
+
+lappend lines $rule "* Cycle time" $rule
+if {$period ne ""} {
+    lappend lines "* One period for every corner, given to the generator." "" \
+                  ".param period = [format %.3fn $period]" ""
+} else {
+    lappend lines "* The supply names the corner. Each corner runs at its shortest passing" \
+                  "* cycle plus [format %.0f [expr {100 * $margin}]] %, rounded up to 0.1 ns." ""
+    foreach corner {ss tt ff} {
+        lappend lines [format "* %s  %.2f V  shortest %.1f ns  bench %.1f ns" $corner \
+            [dict get $supplies $corner] [dict get $shortest $corner] [bench_period $corner]]
+    }
+    set low  [expr {([dict get $supplies ss] + [dict get $supplies tt]) / 2.0}]
+    set high [expr {([dict get $supplies tt] + [dict get $supplies ff]) / 2.0}]
+    lappend lines "" [format ".param period = {vdd < %.2f ? %.1fn : vdd < %.2f ? %.1fn : %.1fn}" \
+        $low [bench_period ss] $high [bench_period tt] [bench_period ff]] ""
+}
+
+lappend lines $rule "* Supplies and inputs" $rule
+lappend lines "* DIN holds the last written word through the reads, so that a write in a" \
+              "* read cycle would show as a wrong read." ""
+lappend lines "VSUP  vpwr  0  {vdd}"
+foreach name [dict keys $steps] {
+    set start [expr {$name eq "CS" ? 1 : 0}]
+    lappend lines "V$name [string tolower $name] 0\
+        [maatilekit::spice::pwl_cycles [dict get $steps $name] $start $edge]"
+}
+lappend lines ""
+set nets [lmap port $ports {expr {$port eq "VGND" ? "0" : [string tolower $port]}}]
+lappend lines "XDUT [join $nets { }] sram64x4"
+for {set index 0} {$index < $bits} {incr index} {
+    lappend lines [format "CDOUT%d  dout%d  0  %s" $index $index $load]
+}
+lappend lines ""
+
+# ------------------------------------------------------------------------------
+# Initial state
+# ------------------------------------------------------------------------------
+
+lappend lines $rule "* Initial state" $rule
+lappend lines "* Every word written by the pattern starts at the complement of its first" \
+              "* write, other words at [pattern 0xA], the output latch at [pattern $background]" \
+              "* and the cycle flop idle." ""
+lappend lines {*}[maatilekit::spice::memory_ic $initial $background $rows $columns $bits] ""
+
+# ------------------------------------------------------------------------------
+# Transient and levels
+# ------------------------------------------------------------------------------
+
+lappend lines [format ".tran %.0fp %s 0 %.0fp" [expr {1000 * [dict get $timing step]}] $finish \
+                   [expr {1000 * [dict get $timing longest]}]] ""
+set transient [llength $lines]
+lappend lines ".control" "run" ""
+lappend lines "let supply          = v(vpwr)\[0\]" \
+              "let level_low       = 0.1*supply" \
+              "let level_half      = 0.5*supply" \
+              "let level_high      = 0.9*supply" \
+              "let errors          = 0" \
+              "let bits_checked    = 0" \
+              "let deselect_errors = 0" \
+              "let untimed         = 0" \
+              "let t_read_ns       = -1e6" \
+              "let t_enable_ns     = -1e6" ""
+
+# ------------------------------------------------------------------------------
+# Clock edges
+# ------------------------------------------------------------------------------
+# Windows run from one measured CLK edge to the next, and the last read is
+# sampled one mean period after the last edge.
+
+set count [llength $cycles]
+lappend lines $rule "* Clock edges" $rule
+for {set cycle 1} {$cycle <= $count} {incr cycle} {
+    lappend lines "meas tran clock$cycle when v(clk)=\$&level_half rise=$cycle"
+}
+lappend lines "let t_cycle_ns = 1e9*(clock$count - clock1)/[expr {$count - 1}]" \
+              "let clock[expr {$count + 1}] = clock$count + 1e-9*t_cycle_ns" ""
+
+# ------------------------------------------------------------------------------
+# Checks of each cycle
+# ------------------------------------------------------------------------------
+# A read is right where every DOUT bit stands beyond 90 % of its level at
+# the next edge. In a write or a deselected edge every DOUT bit must stay
+# beyond 90 % of the level of the last read for the whole cycle. The reads
+# of the two words of a deselected edge count as deselect errors as well.
+# Each sample starts at a failing level, so that a missing net counts. A
+# read is timed at its first crossing of half supply after the edge,
+# because ngspice refused the last crossing inside a window of a 2 ns
+# cycle ("out of interval") although the bit changed inside it.
+
+set latch  $background
+set number 0
+foreach entry $cycles {
+    incr number
+    lassign $entry operation address
+    set next   [expr {$number + 1}]
+    set window "from=\$&clock$number to=\$&clock$next"
+    lappend lines $rule "* Cycle $number: $operation $address" $rule
+
+    if {$operation ne "read"} {
+        for {set index 0} {$index < $bits} {incr index} {
+            set name hold${number}_$index
+            if {[bit $latch $index]} {
+                lappend lines "let $name = 0" "meas tran $name min v(dout$index) $window" \
+                              "if $name lt level_high"
+            } else {
+                lappend lines "let $name = supply" "meas tran $name max v(dout$index) $window" \
+                              "if $name gt level_low"
+            }
+            lappend lines "  let deselect_errors = deselect_errors + 1" "end"
+        }
+        lappend lines ""
+        continue
+    }
+
+    set value [lindex $reads [lsearch -index 0 $reads $number] 2]
+    set counted [expr {$number in $rereads}]
+    for {set index 0} {$index < $bits} {incr index} {
+        set name   read${number}_$index
+        set dout   v(dout$index)
+        set rising [bit $value $index]
+        lappend lines "let $name = [expr {$rising ? 0 : {supply}}]" \
+                      "let start$name = [expr {$rising ? {supply} : 0}]" \
+                      "meas tran $name find $dout at=\$&clock$next" \
+                      "meas tran start$name find $dout at=\$&clock$number" \
+                      "let bits_checked = bits_checked + 1"
+        if {$rising} {
+            set right "$name gt level_high"
+            set timed "start$name lt level_low and $name gt level_high"
+        } else {
+            set right "$name lt level_low"
+            set timed "start$name gt level_high and $name lt level_low"
+        }
+        lappend lines "if not ($right)" "  let errors = errors + 1"
+        if {$counted} {
+            lappend lines "  let deselect_errors = deselect_errors + 1"
+        }
+        lappend lines "end" \
+                      "if $timed" \
+                      "  meas tran edge$name when $dout=\$&level_half [expr {$rising ? "rise" : "fall"}]=1 td=\$&clock$number" \
+                      "  let latency = 1e9*(edge$name - clock$number)" \
+                      "  if latency gt t_read_ns" "    let t_read_ns = latency" "  end" \
+                      "else" \
+                      "  let untimed = untimed + 1" \
+                      "end"
+    }
+    lappend lines ""
+    set latch $value
+}
+
+# ------------------------------------------------------------------------------
+# Return of the clock gate's enable
+# ------------------------------------------------------------------------------
+# In each served cycle CE falls once ACTIVE is up and rises again when
+# RST_B returns. The latest rise after its edge, over the served cycles,
+# is the first point at which the next edge can be taken. A cycle counts
+# only where CE stands low inside it and high at the next edge, so that no
+# crossing is looked for that is not there. The deselected edge and the
+# cycles on either side of it, where CS moves CE, and the last cycle, whose
+# enable may return after the run, are left out.
+
+lappend lines $rule "* Return of the clock gate's enable" $rule
+lappend lines "let unreturned = 0"
+set number 0
+foreach entry $cycles {
+    incr number
+    if {$number == [llength $cycles] || [lindex $entry 0] eq "deselect"
+        || [lindex $cycles $number 0] eq "deselect"
+        || ($number > 1 && [lindex $cycles $number-2 0] eq "deselect")} {
+        continue
+    }
+    set next [expr {$number + 1}]
+    lappend lines "let enable_low$number = supply" \
+                  "let enable_end$number = 0" \
+                  "meas tran enable_low$number min v(xdut.ce) from=\$&clock$number to=\$&clock$next" \
+                  "meas tran enable_end$number find v(xdut.ce) at=\$&clock$next" \
+                  "if enable_low$number lt level_low and enable_end$number gt level_high" \
+                  "  meas tran enable_fall$number when v(xdut.ce)=\$&level_half fall=1 td=\$&clock$number" \
+                  "  meas tran enable_rise$number when v(xdut.ce)=\$&level_half rise=1 td=\$&enable_fall$number" \
+                  "  let enable = 1e9*(enable_rise$number - clock$number)" \
+                  "  if enable gt t_enable_ns" "    let t_enable_ns = enable" "  end" \
+                  "else" \
+                  "  let unreturned = unreturned + 1" \
+                  "end"
+}
+lappend lines ""
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+lappend lines $rule "* Figures" $rule
+lappend lines "* The slowest read is printed only when every DOUT bit of every read" \
+              "* changed inside its cycle, and the enable return only when CE returned" \
+              "* in every cycle that counts." ""
+lappend lines "print errors bits_checked deselect_errors t_cycle_ns" \
+              "if untimed eq 0" \
+              "  print t_read_ns" \
+              "else" \
+              "  echo \"slowest read: \$&untimed of [expr {[llength $reads] * $bits}] DOUT edges were not found in their cycles\"" \
+              "end" \
+              "if unreturned eq 0" \
+              "  print t_enable_ns" \
+              "else" \
+              "  echo \"enable return: CE did not fall and return in \$&unreturned cycles\"" \
+              "end" \
+              ".endc" "" ".end"
+
+# Only the nets that the checks read are kept. Keeping every node of the
+# extracted macro made a run about a tenth slower.
+set saved [lsort -unique [regexp -all -inline {v\([a-z0-9_.]+\)} [join [lrange $lines $transient end] \n]]]
+set lines [linsert $lines $transient ".save [join $saved { }]" ""]
+
+set handle [open $output w]
+puts $handle [join $lines \n]
+close $handle

@@ -1,0 +1,138 @@
+# ------------------------------------------------------------------------------
+# pattern.tcl   expected reads and rules of the macro's pattern bench
+# ------------------------------------------------------------------------------
+
+namespace eval maatilekit::pattern {
+    variable length 32
+}
+
+# ------------------------------------------------------------------------------
+# Follow the array through a list of cycles
+# ------------------------------------------------------------------------------
+# Each cycle is {write address data}, {read address} or {deselect address
+# data}, the last an edge with CS low and WE high. The result holds the
+# initial words (each written word at the complement of its first write,
+# the others at 1010 in the low bits), the reads as {cycle address word},
+# the output latch's start, and the reads that count for a deselected edge.
+# A list that breaks a rule of the pattern is refused.
+
+proc maatilekit::pattern::plan {cycles corners bits words} {
+    variable length
+    set full [expr {(1 << $bits) - 1}]
+    if {[llength $cycles] != $length} {
+        error "the pattern has [llength $cycles] cycles, not $length"
+    }
+
+    # first write of each word
+    set first [dict create]
+    foreach entry $cycles {
+        lassign $entry operation address data
+        if {$address < 0 || $address >= $words} {
+            error "address $address lies outside the $words words"
+        }
+        if {$operation eq "write" && ![dict exists $first $address]} {
+            dict set first $address $data
+        }
+    }
+    set memory [dict create]
+    for {set address 0} {$address < $words} {incr address} {
+        set value [expr {0xA & $full}]
+        if {[dict exists $first $address]} {
+            set value [expr {[dict get $first $address] ^ $full}]
+        }
+        dict set memory $address $value
+    }
+    set initial [dict get $memory]
+
+    # the array through the cycles
+    set reads      [list]
+    set last_write [dict create]
+    set polarities [dict create]
+    set toggled    [dict create]
+    set pending    [dict create]
+    set rereads    [list]
+    set number     0
+    foreach entry $cycles {
+        incr number
+        lassign $entry operation address data
+        switch -- $operation {
+            write {
+                dict set memory $address $data
+                dict set last_write $address $number
+            }
+            deselect {
+                if {$number == 1 || [lindex $cycles $number-2 0] ne "write"} {
+                    error "the deselected edge of cycle $number does not follow a write"
+                }
+                set written [lindex $cycles $number-2 1]
+                if {$written == $address} {
+                    error "the deselected edge of cycle $number names the word just written"
+                }
+                foreach word [list $address $written] {
+                    if {$data == [dict get $memory $word]} {
+                        error "the deselected edge of cycle $number carries the data that word $word holds"
+                    }
+                    dict set pending $word $number
+                }
+            }
+            read {
+                set value [dict get $memory $address]
+                lappend reads [list $number $address $value]
+                if {$address in $corners} {
+                    dict set polarities $address $value 1
+                }
+                if {[dict exists $pending $address]} {
+                    lappend rereads $number
+                    dict unset pending $address
+                }
+
+                # a neighbour written later with other data toggles that bit
+                for {set index 0} {(1 << $index) < $words} {incr index} {
+                    set neighbour [expr {$address ^ (1 << $index)}]
+                    if {[dict exists $last_write $neighbour] && [dict exists $last_write $address]
+                        && [dict get $last_write $neighbour] > [dict get $last_write $address]
+                        && [dict get $memory $neighbour] != $value} {
+                        dict set toggled $index 1
+                    }
+                }
+            }
+            default {
+                error "cycle $number has an unknown operation $operation"
+            }
+        }
+    }
+
+    # rules of the pattern
+    if {![llength $reads]} {
+        error "the pattern reads nothing"
+    }
+    if {[dict size $pending]} {
+        error "word [lindex [dict keys $pending] 0] of a deselected edge is not read after it"
+    }
+    for {set index 0} {(1 << $index) < $words} {incr index} {
+        if {![dict exists $toggled $index]} {
+            error "no read follows a write to a word that differs in ADDR$index alone"
+        }
+    }
+    foreach address $corners {
+        set values [expr {[dict exists $polarities $address]
+                          ? [dict keys [dict get $polarities $address]] : {}}]
+        if {[llength $values] != 2 || ([lindex $values 0] ^ [lindex $values 1]) != $full} {
+            error "corner word $address is not read in both polarities"
+        }
+    }
+
+    # The output latch starts at the complement of the first read, and each
+    # read must change every bit.
+    set background [expr {[lindex $reads 0 2] ^ $full}]
+    set latch      $background
+    foreach read $reads {
+        lassign $read number address value
+        if {($value ^ $latch) != $full} {
+            error "the read of cycle $number leaves some DOUT bit unchanged"
+        }
+        set latch $value
+    }
+
+    return [dict create initial $initial reads $reads background $background rereads $rereads]
+}

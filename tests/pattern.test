@@ -1,0 +1,544 @@
+# ------------------------------------------------------------------------------
+# pattern.test   pattern bench rules, checks and cycle search
+# ------------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] harness.tcl]
+source [file join $::root sizing min_cycle.tcl]
+
+set benches [file join $::root benches]
+set folder  [scratch pattern]
+set period  5.0
+
+# ------------------------------------------------------------------------------
+# Cycle list of the bench
+# ------------------------------------------------------------------------------
+# The list is read from the generator, so that the rules are tried on the
+# list that the bench runs.
+
+proc bench_cycles {} {
+    set handle [open [file join $::benches pattern_deck.tcl] r]
+    set text [read $handle]
+    close $handle
+    if {![regexp {set cycles \{(.*?)\n\}} $text -> body]} {
+        error "the cycle list is not in pattern_deck.tcl"
+    }
+    return [string trim $body]
+}
+
+set cycles  [bench_cycles]
+set corners {0 3 60 63}
+
+proc plan {cycles} {
+    return [maatilekit::pattern::plan $cycles $::corners 4 64]
+}
+
+# The list with cycle k, counted from 1, replaced by the given entries.
+proc changed {k args} {
+    return [lreplace $::cycles [expr {$k - 1}] [expr {$k - 1}] {*}$args]
+}
+
+# ------------------------------------------------------------------------------
+# Rules of the pattern
+# ------------------------------------------------------------------------------
+
+test pattern-plan-1 {the bench's list reads 16 words, two of them after the deselected edge} -body {
+    set result [plan $cycles]
+    list [llength [dict get $result reads]] [dict get $result rereads] \
+        [format 0x%X [dict get $result background]]
+} -result {16 {24 26} 0xA}
+
+test pattern-plan-2 {a list one cycle short is refused} -body {
+    maatilekit::pattern::plan [lrange $cycles 0 end-1] $corners 4 64
+} -returnCodes error -result {the pattern has 31 cycles, not 32}
+
+test pattern-plan-3 {a list one cycle long is refused} -body {
+    plan [linsert $cycles end {read 60}]
+} -returnCodes error -result {the pattern has 33 cycles, not 32}
+
+test pattern-plan-4 {two reads of one word in a row leave DOUT unchanged} -body {
+    plan [changed 9 {read 0}]
+} -returnCodes error -result {the read of cycle 9 leaves some DOUT bit unchanged}
+
+test pattern-plan-5 {a neighbour in ADDR3 written with the corner word's data toggles nothing} -body {
+    plan [changed 21 {write 11 0xA}]
+} -returnCodes error -match glob -result {*differs in ADDR3 alone}
+
+test pattern-plan-6 {a corner word read in one polarity is refused} -body {
+    plan [changed 32 {read 61}]
+} -returnCodes error -result {corner word 60 is not read in both polarities}
+
+test pattern-plan-7 {a deselected edge with the data its word holds is refused} -body {
+    plan [changed 16 {deselect 44 0xA}]
+} -returnCodes error -result {the deselected edge of cycle 16 carries the data that word 44 holds}
+
+test pattern-plan-8 {a deselected edge whose word is not read again is refused} -body {
+    plan [changed 26 {read 59}]
+} -returnCodes error -match glob -result {word 44 of a deselected edge is not read after it}
+
+test pattern-plan-9 {an address past the last word is refused} -body {
+    plan [changed 1 {write 64 0x5}]
+} -returnCodes error -result {address 64 lies outside the 64 words}
+
+test pattern-plan-10 {an unknown operation is refused} -body {
+    plan [changed 16 {idle 44 0x5}]
+} -returnCodes error -result {cycle 16 has an unknown operation idle}
+
+test pattern-plan-11 {a deselected edge that follows a read is refused} -body {
+    plan [lreplace $cycles 14 15 {deselect 44 0x5} {write 0 0xA}]
+} -returnCodes error -result {the deselected edge of cycle 15 does not follow a write}
+
+# ------------------------------------------------------------------------------
+# Cycle time of each corner
+# ------------------------------------------------------------------------------
+# The committed deck's period line is evaluated at the three supplies, so
+# that a swapped corner shows.
+
+proc deck_period {vdd} {
+    set handle [open [file join $::benches pattern.sp] r]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^\.param period = .*$} $text line]} {
+        error "pattern.sp holds no period line"
+    }
+    set deck [join [list "* period at $vdd V" ".param vdd = $vdd" $line \
+        "V1 a 0 {period*1e9}" "R1 a 0 1k" ".control" "op" "let period_ns = v(a)" "print period_ns" ".endc" ".end"] \n]
+    set output [maatilekit::spice::run $deck [file join $::folder period_$vdd]]
+    return [format %.1f [maatilekit::spice::figure [maatilekit::spice::figures $output] period_ns]]
+}
+
+proc comment_period {corner} {
+    set handle [open [file join $::benches pattern.sp] r]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line "^\\* $corner  \\S+ V  shortest (\\S+) ns  bench (\\S+) ns\$" $text -> shortest bench]} {
+        error "pattern.sp states no cycle for $corner"
+    }
+    return [list $shortest $bench]
+}
+
+test pattern-period-1 {each supply selects its own corner's cycle} -body {
+    set result [list]
+    foreach corner {ss tt ff} vdd {1.62 1.80 1.98} {
+        lassign [comment_period $corner] shortest bench
+        lappend result [expr {[deck_period $vdd] == $bench}]
+        lappend result [expr {$bench >= $shortest * 1.1 - 1e-9 && $bench < $shortest * 1.1 + 0.1}]
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
+# ------------------------------------------------------------------------------
+# Stand-in macro
+# ------------------------------------------------------------------------------
+# The stand-in holds every node of the bench's initial conditions as a
+# resistor to ground, and draws each DOUT bit with an ideal source from the
+# expected reads. CE falls 0.5 ns after each served edge and returns 3.0 ns
+# after it, and around the deselected edge it follows CS. Changes move one
+# read's edge or level, add a dip in a cycle or move CE's return: {read
+# cycle bit access level}, {dip cycle bit level} and {enable cycle return},
+# with times in ns after the cycle's edge and levels as fractions of the
+# supply. A return past the next edge leaves CE low there.
+
+proc standin {name args} {
+    set result [plan $::cycles]
+    set reads  [dict get $result reads]
+    set period $::period
+    set access [dict create]
+    set levels [dict create]
+    set dips   [dict create]
+    set enable [dict create]
+    foreach change $args {
+        switch -- [lindex $change 0] {
+            read {
+                lassign $change kind cycle bit delay level
+                dict set access $cycle,$bit $delay
+                if {$level ne ""} {
+                    dict set levels $cycle,$bit $level
+                }
+            }
+            dip {
+                lassign $change kind cycle bit level
+                dict set dips $cycle,$bit $level
+            }
+            enable {
+                lassign $change kind cycle delay
+                dict set enable $cycle $delay
+            }
+            default { error "unknown change $change" }
+        }
+    }
+
+    set lines [list "* stand-in sram64x4 $name for the pattern bench tests"]
+    lappend lines ".subckt pattern_cells VGND"
+    for {set row 0} {$row < 16} {incr row} {
+        for {set column 0} {$column < 4} {incr column} {
+            lappend lines "RQ${row}_$column q${row}_$column VGND 1meg" \
+                          "RQB${row}_$column qb${row}_$column VGND 1meg"
+        }
+    }
+    lappend lines ".ends pattern_cells" ".subckt pattern_pair VGND" \
+                  "X0 VGND pattern_cells" "X1 VGND pattern_cells" ".ends pattern_pair" \
+                  ".subckt pattern_core VGND" "XS0 VGND pattern_pair" "XS1 VGND pattern_pair" \
+                  ".ends pattern_core"
+    lappend lines ".subckt sram64x4 CLK CS WE ADDR0 ADDR1 ADDR2 ADDR3 ADDR4 ADDR5\
+        DIN0 DIN1 DIN2 DIN3 DOUT0 DOUT1 DOUT2 DOUT3 VPWR VGND"
+    foreach net {Q0 QB0 Q1 QB1 Q2 QB2 Q3 QB3 RST_B ACTIVE} {
+        lappend lines "R$net $net VGND 1meg"
+    }
+    lappend lines "XCORE VGND pattern_core"
+
+    set points [list 0 vdd]
+    set deselected [lsearch -index 0 $::cycles deselect]
+    for {set cycle 1} {$cycle <= 32} {incr cycle} {
+        set clock [expr {1.0 + ($cycle - 1) * $period}]
+        if {$cycle == $deselected + 1} {
+            lappend points [format %.3fn [expr {$clock - 0.35}]] vdd [format %.3fn [expr {$clock - 0.25}]] 0 \
+                           [format %.3fn [expr {$clock + $period - 0.35}]] 0 \
+                           [format %.3fn [expr {$clock + $period - 0.25}]] vdd
+            continue
+        }
+        set delay 3.0
+        if {[dict exists $enable $cycle]} {
+            set delay [dict get $enable $cycle]
+        }
+        lappend points [format %.3fn [expr {$clock + 0.45}]] vdd [format %.3fn [expr {$clock + 0.55}]] 0 \
+                       [format %.3fn [expr {$clock + $delay - 0.05}]] 0 \
+                       [format %.3fn [expr {$clock + $delay + 0.05}]] vdd
+    }
+    set values [lmap {time value} $points {string cat $time " {" $value "}"}]
+    lappend lines "VCE CE VGND PWL([join $values { }])"
+
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set level  [expr {([dict get $result background] >> $bit) & 1 ? 1.0 : 0.0}]
+        set points [list 0 [format "%.3f*vdd" $level]]
+        for {set cycle 1} {$cycle <= 32} {incr cycle} {
+            set clock [expr {1.0 + ($cycle - 1) * $period}]
+            set index [lsearch -index 0 $reads $cycle]
+            if {$index >= 0} {
+                set delay 2.0
+                if {[dict exists $access $cycle,$bit]} {
+                    set delay [dict get $access $cycle,$bit]
+                }
+                set next [expr {([lindex $reads $index 2] >> $bit) & 1 ? 1.0 : 0.0}]
+                if {[dict exists $levels $cycle,$bit]} {
+                    set next [dict get $levels $cycle,$bit]
+                }
+                lappend points [format %.3fn [expr {$clock + $delay - 0.05}]] [format "%.3f*vdd" $level] \
+                               [format %.3fn [expr {$clock + $delay + 0.05}]] [format "%.3f*vdd" $next]
+                set level $next
+            } elseif {[dict exists $dips $cycle,$bit]} {
+                set dip [dict get $dips $cycle,$bit]
+                lappend points [format %.3fn [expr {$clock + 1.0}]] [format "%.3f*vdd" $level] \
+                               [format %.3fn [expr {$clock + 1.1}]] [format "%.3f*vdd" $dip] \
+                               [format %.3fn [expr {$clock + 1.2}]] [format "%.3f*vdd" $level]
+            }
+        }
+        set values [lmap {time value} $points {string cat $time " {" $value "}"}]
+        lappend lines "VDOUT$bit DOUT$bit VGND PWL([join $values { }])"
+    }
+    lappend lines ".ends sram64x4"
+
+    set path [file join $::folder $name.spice]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $path
+}
+
+# The deck at a fixed period, title line first, then the models and the
+# stand-in, as the sign-off command supplies them.
+set deck_path [file join $folder pattern.sp]
+exec [info nameofexecutable] [file join $benches pattern_deck.tcl] \
+    --period $period --output $deck_path
+
+proc deck {macro} {
+    set handle [open $::deck_path r]
+    set lines [split [read $handle] \n]
+    close $handle
+    return [join [list [lindex $lines 0] \
+        [maatilekit::spice::header tt 1.80 27] \
+        ".include \"$macro\"" \
+        [join [lrange $lines 1 end] \n]] \n]
+}
+
+# ------------------------------------------------------------------------------
+# Runs at tt, 1.80 V and 27 C
+# ------------------------------------------------------------------------------
+# Bit 0 of the read in cycle 8 rises (word 0 holds 0101) and bit 1 falls.
+# Cycle 26 rereads word 44 after the deselected edge. Cycle 20 is a write
+# with DOUT at 0101, so bit 0 stands high in it.
+
+set standins [dict create \
+    clean        [standin clean] \
+    low_below    [standin low_below {read 8 0 2.0 0.89}] \
+    low_above    [standin low_above {read 8 0 2.0 0.91}] \
+    high_above   [standin high_above {read 8 1 2.0 0.11}] \
+    high_below   [standin high_below {read 8 1 2.0 0.09}] \
+    dip_below    [standin dip_below {dip 20 0 0.89}] \
+    dip_above    [standin dip_above {dip 20 0 0.91}] \
+    reread_wrong [standin reread_wrong {read 26 2 2.0 1.0} {read 27 2 2.0 1.0}] \
+    late         [standin late {read 13 3 5.2}] \
+    slow_early   [standin slow_early {read 8 2 3.1} {read 32 1 2.9}] \
+    slow_late    [standin slow_late {read 8 2 2.9} {read 32 1 3.1}] \
+    enable_early [standin enable_early {enable 2 3.6} {enable 30 3.4}] \
+    enable_late  [standin enable_late {enable 2 3.4} {enable 30 3.6}] \
+    enable_lost  [standin enable_lost {enable 12 5.3}]]
+
+set list [list]
+dict for {name macro} $standins {
+    lappend list [list [deck $macro] [file join $folder $name]]
+}
+set outputs [dict create]
+foreach name [dict keys $standins] output [maatilekit::spice::run_many $list 2] {
+    dict set outputs $name [maatilekit::spice::figures $output]
+}
+
+proc figure {run name} {
+    return [maatilekit::spice::figure [dict get $::outputs $run] $name]
+}
+
+proc counts {run} {
+    return [lmap name {errors bits_checked deselect_errors} {format %.0f [figure $run $name]}]
+}
+
+test pattern-deck-1 {the clean stand-in passes with 64 bits and its cycle, read and enable times} -body {
+    list {*}[counts clean] [format %.3f [figure clean t_cycle_ns]] [format %.3f [figure clean t_read_ns]] \
+        [format %.3f [figure clean t_enable_ns]]
+} -result {0 64 0 5.000 2.000 3.000}
+
+test pattern-deck-2 {a one read to 89 % of the supply is wrong} -body {
+    counts low_below
+} -result {1 64 0}
+
+test pattern-deck-3 {a one read to 91 % of the supply is right} -body {
+    counts low_above
+} -result {0 64 0}
+
+test pattern-deck-4 {a zero read to 11 % of the supply is wrong} -body {
+    counts high_above
+} -result {1 64 0}
+
+test pattern-deck-5 {a zero read to 9 % of the supply is right} -body {
+    counts high_below
+} -result {0 64 0}
+
+test pattern-deck-6 {DOUT dipping to 89 % in a write is a deselect error} -body {
+    counts dip_below
+} -result {0 64 1}
+
+test pattern-deck-7 {DOUT dipping to 91 % in a write is no error} -body {
+    counts dip_above
+} -result {0 64 0}
+
+test pattern-deck-8 {a wrong reread of the deselected word counts in both figures} -body {
+    counts reread_wrong
+} -result {1 64 1}
+
+test pattern-deck-9 {an edge after the next CLK edge is wrong and leaves the read untimed} -body {
+    list {*}[counts late] [dict exists [dict get $outputs late] t_read_ns]
+} -result {1 64 0 0}
+
+test pattern-deck-10 {the slowest read is found in the first read} -body {
+    format %.3f [figure slow_early t_read_ns]
+} -result 3.100
+
+test pattern-deck-11 {the slowest read is found in the last read} -body {
+    format %.3f [figure slow_late t_read_ns]
+} -result 3.100
+
+test pattern-deck-13 {the latest enable return is found in an early cycle} -body {
+    format %.3f [figure enable_early t_enable_ns]
+} -result 3.600
+
+test pattern-deck-14 {the latest enable return is found in a late cycle} -body {
+    format %.3f [figure enable_late t_enable_ns]
+} -result 3.600
+
+test pattern-deck-15 {an enable that returns after the next edge prints no enable time} -body {
+    dict exists [dict get $outputs enable_lost] t_enable_ns
+} -result 0
+
+test pattern-deck-12 {a macro without DOUT drivers fails the run or every bit} -body {
+    set macro [file join $folder bare.spice]
+    set handle [open $macro w]
+    puts $handle ".subckt sram64x4 CLK CS WE ADDR0 ADDR1 ADDR2 ADDR3 ADDR4 ADDR5 DIN0 DIN1 DIN2 DIN3 DOUT0 DOUT1 DOUT2 DOUT3 VPWR VGND"
+    puts $handle "R1 VPWR VGND 1meg"
+    puts $handle ".ends sram64x4"
+    close $handle
+    if {[catch {maatilekit::spice::run [deck $macro] [file join $folder bare]} output]} {
+        return fails
+    }
+    expr {[maatilekit::spice::figure [maatilekit::spice::figures $output] errors] > 0 ? "fails" : "passes"}
+} -result fails
+
+# ------------------------------------------------------------------------------
+# Cycle search
+# ------------------------------------------------------------------------------
+# A stand-in trial passes at and above a boundary of 6.30 ns.
+
+proc boundary_trial {period} {
+    return [expr {$period >= 6.3}]
+}
+
+test pattern-search-1 {the search closes on the boundary from above} -body {
+    lassign [maatilekit::cycle_search::bisect boundary_trial 4.0 9.0 8] shortest trials
+    list [expr {$shortest >= 6.3 && $shortest - 6.3 < 5.0 / 256 + 1e-9}] [llength $trials]
+} -result {1 10}
+
+test pattern-search-2 {a failing upper bound is refused} -body {
+    maatilekit::cycle_search::bisect boundary_trial 4.0 6.2 4
+} -returnCodes error -result {the pattern fails at the upper bound of 6.2 ns}
+
+test pattern-search-3 {a passing lower bound is refused} -body {
+    maatilekit::cycle_search::bisect boundary_trial 6.4 9.0 4
+} -returnCodes error -result {the pattern passes at the lower bound of 6.4 ns}
+
+test pattern-search-4 {bounds in the wrong order are refused} -body {
+    maatilekit::cycle_search::bisect boundary_trial 9.0 4.0 4
+} -returnCodes error -result {the lower bound 9.0 ns is not below the upper bound 4.0 ns}
+
+test pattern-search-5 {a step count of zero is refused} -body {
+    maatilekit::cycle_search::bisect boundary_trial 4.0 9.0 0
+} -returnCodes error -result {step count 0 is not a positive whole number}
+
+proc printed {args} {
+    return [maatilekit::spice::figures [join $args \n]]
+}
+
+test pattern-verdict-1 {a clean run passes} -body {
+    maatilekit::cycle_search::verdict [printed "errors = 0" "bits_checked = 64" "deselect_errors = 0"]
+} -result 1
+
+test pattern-verdict-2 {one wrong bit fails} -body {
+    maatilekit::cycle_search::verdict [printed "errors = 1" "bits_checked = 64" "deselect_errors = 0"]
+} -result 0
+
+test pattern-verdict-3 {one deselect error fails} -body {
+    maatilekit::cycle_search::verdict [printed "errors = 0" "bits_checked = 64" "deselect_errors = 1"]
+} -result 0
+
+test pattern-verdict-4 {63 bits checked fail} -body {
+    maatilekit::cycle_search::verdict [printed "errors = 0" "bits_checked = 63" "deselect_errors = 0"]
+} -result 0
+
+test pattern-verdict-5 {a missing figure is an error} -body {
+    maatilekit::cycle_search::verdict [printed "errors = 0" "bits_checked = 64"]
+} -returnCodes error -result {figure deselect_errors was not printed}
+
+test pattern-verdict-6 {a garbled figure is an error} -body {
+    maatilekit::cycle_search::verdict [printed "errors = 0" "bits_checked = sixty" "deselect_errors = 0"]
+} -returnCodes error -result {figure bits_checked was not printed}
+
+test pattern-verdict-7 {a figure printed twice is an error} -body {
+    maatilekit::cycle_search::verdict [printed "errors = 0" "errors = 0" "bits_checked = 64" "deselect_errors = 0"]
+} -returnCodes error -result {figure errors was printed 2 times}
+
+set run_deck [join {
+    "* run at ss"
+    ".temp 125"
+    ".include cells.spice"
+    ".param period = 8.8n"
+    ".end"} \n]
+set bench [join {
+    "* pattern.sp   stand-in bench"
+    ".ic v(xdut.xcore.xs0.x1.q3_2)=0 v(xdut.q0)={vdd}"
+    ".control"
+    "meas tran x find v(dout0) at=1n"
+    ".endc"} \n]
+
+test pattern-splice-1 {a bench goes under the run's header with flat net paths} -body {
+    maatilekit::cycle_search::splice $run_deck $bench
+} -result [join {
+    "* run at ss"
+    ".temp 125"
+    ".include cells.spice"
+    ".ic v(xdut.xcore_xs0_x1_q3_2)=0 v(xdut.q0)={vdd}"
+    ".control"
+    "meas tran x find v(dout0) at=1n"
+    ".endc"} \n]
+
+test pattern-splice-2 {a run without the include of its cells is refused} -body {
+    maatilekit::cycle_search::splice [string map {".include cells.spice" ""} $run_deck] $bench
+} -returnCodes error -result {the run's deck does not include cells.spice exactly once}
+
+test pattern-splice-3 {a run that includes its cells twice is refused} -body {
+    maatilekit::cycle_search::splice "$run_deck\n.include cells.spice\n" $bench
+} -returnCodes error -result {the run's deck does not include cells.spice exactly once}
+
+test pattern-splice-4 {a bench without the pattern deck's title is refused} -body {
+    maatilekit::cycle_search::splice $run_deck [string range $bench 1 end]
+} -returnCodes error -result {the bench does not start with the pattern deck's title line}
+
+proc generate {args} {
+    set path [file join $::folder generated.sp]
+    exec [info nameofexecutable] [file join $::benches pattern_deck.tcl] {*}$args --output $path
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+test pattern-generator-1 {an earlier CS setup moves only the CS edges} -body {
+    set early [generate --period 9 --cs-setup 1.0]
+    set usual [generate --period 9]
+    list [regexp {VCS cs 0 PWL\(\n\+ 0 \{vdd\}  \{15\*period\+-0.050n\}} $early] \
+        [regexp {VCS cs 0 PWL\(\n\+ 0 \{vdd\}  \{15\*period\+0.450n\}} $usual] \
+        [string equal [regsub {VCS cs 0 PWL\([^)]*\)} $early {}] [regsub {VCS cs 0 PWL\([^)]*\)} $usual {}]]
+} -result {1 1 1}
+
+test pattern-generator-2 {a CS setup of zero is refused} -body {
+    generate --cs-setup 0
+} -returnCodes error -match glob -result {CS setup 0 is not a positive number of ns*}
+
+test pattern-generator-3 {a garbled period is refused} -body {
+    generate --period 8.8ns
+} -returnCodes error -match glob -result {period 8.8ns is not a positive number of ns*}
+
+# A run folder as the sign-off command leaves it, with a deck that prints
+# the given lines.
+proc run_folder {name lines} {
+    set source [file join $::folder $name]
+    file mkdir $source
+    set handle [open [file join $source cells.spice] w]
+    puts $handle "* no cells"
+    close $handle
+    set handle [open [file join $source run.sp] w]
+    puts $handle [join [list "* run at tt" ".temp 27" ".include cells.spice" ".param period = 5n" \
+        "V1 a 0 {period*1e9}" "R1 a 0 1k" ".control" "op" {*}$lines ".endc" ".end"] \n]
+    close $handle
+    return $source
+}
+
+test pattern-trial-1 {a run that prints a clean count passes} -body {
+    set source [run_folder clean_source {"echo errors = 0" "echo bits_checked = 64" "echo deselect_errors = 0"}]
+    maatilekit::cycle_search::run $source "" [file join $folder trials] "" 5.0
+} -output "*pass*" -match glob -result 1
+
+test pattern-trial-2 {a run that ngspice voids fails} -body {
+    set source [run_folder void_source {"meas tran x when v(a)=1 rise=1"}]
+    maatilekit::cycle_search::run $source "" [file join $folder trials] "" 5.0
+} -output "*void run*" -match glob -result 0
+
+test pattern-trial-3 {a run folder without its cells is an error} -body {
+    set source [run_folder bare_source {"echo errors = 0"}]
+    file delete [file join $source cells.spice]
+    maatilekit::cycle_search::run $source "" [file join $folder trials] "" 5.0
+} -returnCodes error -match glob -result {*cells.spice is missing}
+
+test pattern-trial-4 {the period and temperature of the run are the ones asked for} -body {
+    set source [run_folder period_source {"print v(a)" "echo errors = 0" "echo bits_checked = 64" "echo deselect_errors = 0"}]
+    maatilekit::cycle_search::run $source "" [file join $folder trials] -40 6.25
+    set handle [open [file join $folder trials period_6.2500 run.log] r]
+    set text [read $handle]
+    close $handle
+    regexp {v\(a\)\s*=\s*(\S+)} $text -> value
+    set handle [open [file join $folder trials period_6.2500 deck.sp] r]
+    set deck [read $handle]
+    close $handle
+    list [format %.2f $value] [regexp -line {^\.temp -40$} $deck]
+} -output "*pass*" -match glob -result {6.25 1}
+
+test pattern-replace-1 {a deck without the period line is refused} -body {
+    maatilekit::cycle_search::replace "* deck\n.temp 27\n" {^\.param period = .*$} ".param period = 5n"
+} -returnCodes error -result {the deck holds 0 lines matching '^\.param period = .*$', not one}
+
+cleanupTests
