@@ -21,7 +21,7 @@ set output  [file join $folder pattern.sp]
 # margin, rounded up to 0.1 ns. The deck picks its corner by the supply,
 # which differs at every corner.
 
-set shortest [dict create ss 8.0 tt 5.5 ff 4.0]
+set shortest [dict create ss 8.450 tt 5.616 ff 3.950]
 set supplies [dict create ss 1.62 tt 1.80 ff 1.98]
 set margin   0.10
 
@@ -29,8 +29,11 @@ set margin   0.10
 # Timing within a cycle in ns
 # ------------------------------------------------------------------------------
 # CLK rises through half supply at clock plus whole periods, and the inputs
-# of a cycle change setup before its edge, CS cs_setup before it. The run
-# stops one period after the last edge, where the last read is sampled.
+# of a cycle change setup before its edge, CS cs_setup before it. The first
+# edge comes one period after the start, because the macro powers up from
+# its operating point and may run one cycle on whatever its registers hold.
+# The run stops one period after the last edge, where the last read is
+# sampled.
 
 set timing [dict create \
     clock    1.0 \
@@ -93,9 +96,11 @@ set corners {0 3 60 63}
 # Arguments
 # ------------------------------------------------------------------------------
 # A test may write the deck elsewhere. The cycle search gives one period
-# for every corner, and may move CS earlier.
+# for every corner, and may move CS earlier. Probes add the clock gate's
+# enable return, read on a net inside the macro, for runs outside sign-off.
 
 set period ""
+set probes 0
 if {[llength $argv] % 2} {
     error "option [lindex $argv end] has no value"
 }
@@ -107,6 +112,12 @@ foreach {option value} $argv {
                 error "period $value is not a positive number of ns"
             }
             set period $value
+        }
+        --probes {
+            if {$value ni {0 1}} {
+                error "probes must be 0 or 1, not $value"
+            }
+            set probes $value
         }
         --cs-setup {
             if {![string is double -strict $value] || $value <= 0} {
@@ -141,9 +152,7 @@ proc bench_period {corner} {
 # ------------------------------------------------------------------------------
 
 set plan       [maatilekit::pattern::plan $cycles $corners $bits [expr {$rows * $columns}]]
-set initial    [dict get $plan initial]
 set reads      [dict get $plan reads]
-set background [dict get $plan background]
 set rereads    [dict get $plan rereads]
 
 # ------------------------------------------------------------------------------
@@ -151,7 +160,7 @@ set rereads    [dict get $plan rereads]
 # ------------------------------------------------------------------------------
 # Steps are given at their half-supply points and drawn with the common
 # edge time, so that CLK crosses half supply exactly at its edge. Cycle k,
-# counted from 1, starts k - 1 periods after the first edge.
+# counted from 1, starts k periods after the start.
 
 set edge   [dict get $timing edge]
 set clock  [expr {[dict get $timing clock] - $edge / 2.0}]
@@ -166,7 +175,7 @@ for {set index 0} {$index < $bits} {incr index} {
     dict set steps DIN$index {}
 }
 
-set number 0
+set number 1
 foreach entry $cycles {
     lassign $entry operation address data
     dict lappend steps CLK $number $clock 1 [expr {$number + 0.5}] $clock 0
@@ -185,7 +194,7 @@ foreach entry $cycles {
 
 # The transient runs one longest step past the last sample, because ngspice
 # cannot find a value at the very end of the run.
-set finish [format "{%d*period+%.3fn}" [llength $cycles] \
+set finish [format "{%d*period+%.3fn}" [expr {[llength $cycles] + 1}] \
     [expr {[dict get $timing clock] + [dict get $timing longest]}]]
 
 # ------------------------------------------------------------------------------
@@ -209,7 +218,7 @@ if {$period ne ""} {
     lappend lines "* The supply names the corner. Each corner runs at its shortest passing" \
                   "* cycle plus [format %.0f [expr {100 * $margin}]] %, rounded up to 0.1 ns." ""
     foreach corner {ss tt ff} {
-        lappend lines [format "* %s  %.2f V  shortest %.1f ns  bench %.1f ns" $corner \
+        lappend lines [format "* %s  %.2f V  shortest %.3f ns  bench %.1f ns" $corner \
             [dict get $supplies $corner] [dict get $shortest $corner] [bench_period $corner]]
     }
     set low  [expr {([dict get $supplies ss] + [dict get $supplies tt]) / 2.0}]
@@ -236,14 +245,16 @@ for {set index 0} {$index < $bits} {incr index} {
 lappend lines ""
 
 # ------------------------------------------------------------------------------
-# Initial state
+# Start
 # ------------------------------------------------------------------------------
+# The deck sets no initial condition and reads no net inside the macro,
+# because only the ports keep their names when a planted fault changes the
+# layout. Every word that is read is written first, and DOUT is not judged
+# before the first read.
 
-lappend lines $rule "* Initial state" $rule
-lappend lines "* Every word written by the pattern starts at the complement of its first" \
-              "* write, other words at [pattern 0xA], the output latch at [pattern $background]" \
-              "* and the cycle flop idle." ""
-lappend lines {*}[maatilekit::spice::memory_ic $initial $background $rows $columns $bits] ""
+lappend lines $rule "* Start" $rule
+lappend lines "* The macro starts from its operating point, and the first edge comes one" \
+              "* period later." ""
 
 # ------------------------------------------------------------------------------
 # Transient and levels
@@ -261,8 +272,10 @@ lappend lines "let supply          = v(vpwr)\[0\]" \
               "let bits_checked    = 0" \
               "let deselect_errors = 0" \
               "let untimed         = 0" \
-              "let t_read_ns       = -1e6" \
-              "let t_enable_ns     = -1e6" ""
+              "let t_read_ns       = -1e6" ""
+if {$probes} {
+    lappend lines "let t_enable_ns     = -1e6" ""
+}
 
 # ------------------------------------------------------------------------------
 # Clock edges
@@ -282,15 +295,16 @@ lappend lines "let t_cycle_ns = 1e9*(clock$count - clock1)/[expr {$count - 1}]" 
 # Checks of each cycle
 # ------------------------------------------------------------------------------
 # A read is right where every DOUT bit stands beyond 90 % of its level at
-# the next edge. In a write or a deselected edge every DOUT bit must stay
-# beyond 90 % of the level of the last read for the whole cycle. The reads
-# of the two words of a deselected edge count as deselect errors as well.
+# the next edge. In a write or a deselected edge after the first read every
+# DOUT bit must stay beyond 90 % of the level of the last read for the
+# whole cycle. The reads of the two words of a deselected edge count as
+# deselect errors as well.
 # Each sample starts at a failing level, so that a missing net counts. A
-# read is timed at its first crossing of half supply after the edge,
-# because ngspice refused the last crossing inside a window of a 2 ns
-# cycle ("out of interval") although the bit changed inside it.
+# read after the first is timed at its first crossing of half supply after
+# the edge, because ngspice refused the last crossing inside a window of a
+# 2 ns cycle ("out of interval") although the bit changed inside it.
 
-set latch  $background
+set latch  ""
 set number 0
 foreach entry $cycles {
     incr number
@@ -300,6 +314,10 @@ foreach entry $cycles {
     lappend lines $rule "* Cycle $number: $operation $address" $rule
 
     if {$operation ne "read"} {
+        if {$latch eq ""} {
+            lappend lines "* DOUT is undefined before the first read." ""
+            continue
+        }
         for {set index 0} {$index < $bits} {incr index} {
             set name hold${number}_$index
             if {[bit $latch $index]} {
@@ -337,8 +355,11 @@ foreach entry $cycles {
         if {$counted} {
             lappend lines "  let deselect_errors = deselect_errors + 1"
         }
-        lappend lines "end" \
-                      "if $timed" \
+        lappend lines "end"
+        if {$latch eq ""} {
+            continue
+        }
+        lappend lines "if $timed" \
                       "  meas tran edge$name when $dout=\$&level_half [expr {$rising ? "rise" : "fall"}]=1 td=\$&clock$number" \
                       "  let latency = 1e9*(edge$name - clock$number)" \
                       "  if latency gt t_read_ns" "    let t_read_ns = latency" "  end" \
@@ -359,14 +380,17 @@ foreach entry $cycles {
 # only where CE stands low inside it and high at the next edge, so that no
 # crossing is looked for that is not there. The deselected edge and the
 # cycles on either side of it, where CS moves CE, and the last cycle, whose
-# enable may return after the run, are left out.
+# enable may return after the run, are left out. These lines come only with
+# the probes.
 
-lappend lines $rule "* Return of the clock gate's enable" $rule
-lappend lines "let unreturned = 0"
 set number 0
+if {$probes} {
+    lappend lines $rule "* Return of the clock gate's enable" $rule
+    lappend lines "let unreturned = 0"
+}
 foreach entry $cycles {
     incr number
-    if {$number == [llength $cycles] || [lindex $entry 0] eq "deselect"
+    if {!$probes || $number == [llength $cycles] || [lindex $entry 0] eq "deselect"
         || [lindex $cycles $number 0] eq "deselect"
         || ($number > 1 && [lindex $cycles $number-2 0] eq "deselect")} {
         continue
@@ -392,21 +416,22 @@ lappend lines ""
 # ------------------------------------------------------------------------------
 
 lappend lines $rule "* Figures" $rule
-lappend lines "* The slowest read is printed only when every DOUT bit of every read" \
-              "* changed inside its cycle, and the enable return only when CE returned" \
-              "* in every cycle that counts." ""
+lappend lines "* The slowest read is printed only when every DOUT bit of every read after" \
+              "* the first changed inside its cycle." ""
 lappend lines "print errors bits_checked deselect_errors t_cycle_ns" \
               "if untimed eq 0" \
               "  print t_read_ns" \
               "else" \
-              "  echo \"slowest read: \$&untimed of [expr {[llength $reads] * $bits}] DOUT edges were not found in their cycles\"" \
-              "end" \
-              "if unreturned eq 0" \
-              "  print t_enable_ns" \
-              "else" \
-              "  echo \"enable return: CE did not fall and return in \$&unreturned cycles\"" \
-              "end" \
-              ".endc" "" ".end"
+              "  echo \"slowest read: \$&untimed of [expr {([llength $reads] - 1) * $bits}] DOUT edges were not found in their cycles\"" \
+              "end"
+if {$probes} {
+    lappend lines "if unreturned eq 0" \
+                  "  print t_enable_ns" \
+                  "else" \
+                  "  echo \"enable return: CE did not fall and return in \$&unreturned cycles\"" \
+                  "end"
+}
+lappend lines ".endc" "" ".end"
 
 # Only the nets that the checks read are kept. Keeping every node of the
 # extracted macro made a run about a tenth slower.

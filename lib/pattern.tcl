@@ -11,10 +11,9 @@ namespace eval maatilekit::pattern {
 # ------------------------------------------------------------------------------
 # Each cycle is {write address data}, {read address} or {deselect address
 # data}, the last an edge with CS low and WE high. The result holds the
-# initial words (each written word at the complement of its first write,
-# the others at 1010 in the low bits), the reads as {cycle address word},
-# the output latch's start, and the reads that count for a deselected edge.
-# A list that breaks a rule of the pattern is refused.
+# reads as {cycle address word} and the reads that count for a deselected
+# edge. The array starts undefined, so every word must be written before it
+# is read. A list that breaks a rule of the pattern is refused.
 
 proc maatilekit::pattern::plan {cycles corners bits words} {
     variable length
@@ -23,28 +22,14 @@ proc maatilekit::pattern::plan {cycles corners bits words} {
         error "the pattern has [llength $cycles] cycles, not $length"
     }
 
-    # first write of each word
-    set first [dict create]
     foreach entry $cycles {
-        lassign $entry operation address data
-        if {$address < 0 || $address >= $words} {
-            error "address $address lies outside the $words words"
-        }
-        if {$operation eq "write" && ![dict exists $first $address]} {
-            dict set first $address $data
+        if {[lindex $entry 1] < 0 || [lindex $entry 1] >= $words} {
+            error "address [lindex $entry 1] lies outside the $words words"
         }
     }
-    set memory [dict create]
-    for {set address 0} {$address < $words} {incr address} {
-        set value [expr {0xA & $full}]
-        if {[dict exists $first $address]} {
-            set value [expr {[dict get $first $address] ^ $full}]
-        }
-        dict set memory $address $value
-    }
-    set initial [dict get $memory]
 
     # the array through the cycles
+    set memory     [dict create]
     set reads      [list]
     set last_write [dict create]
     set polarities [dict create]
@@ -69,6 +54,9 @@ proc maatilekit::pattern::plan {cycles corners bits words} {
                     error "the deselected edge of cycle $number names the word just written"
                 }
                 foreach word [list $address $written] {
+                    if {![dict exists $memory $word]} {
+                        error "word $word of the deselected edge of cycle $number is not written before it"
+                    }
                     if {$data == [dict get $memory $word]} {
                         error "the deselected edge of cycle $number carries the data that word $word holds"
                     }
@@ -76,6 +64,9 @@ proc maatilekit::pattern::plan {cycles corners bits words} {
                 }
             }
             read {
+                if {![dict exists $memory $address]} {
+                    error "the read of cycle $number reads word $address before it is written"
+                }
                 set value [dict get $memory $address]
                 lappend reads [list $number $address $value]
                 if {$address in $corners} {
@@ -122,10 +113,8 @@ proc maatilekit::pattern::plan {cycles corners bits words} {
         }
     }
 
-    # The output latch starts at the complement of the first read, and each
-    # read must change every bit.
-    set background [expr {[lindex $reads 0 2] ^ $full}]
-    set latch      $background
+    # each read must change every bit of the read before
+    set latch [expr {[lindex $reads 0 2] ^ $full}]
     foreach read $reads {
         lassign $read number address value
         if {($value ^ $latch) != $full} {
@@ -134,5 +123,5 @@ proc maatilekit::pattern::plan {cycles corners bits words} {
         set latch $value
     }
 
-    return [dict create initial $initial reads $reads background $background rereads $rereads]
+    return [dict create reads $reads rereads $rereads]
 }

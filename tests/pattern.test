@@ -43,9 +43,8 @@ proc changed {k args} {
 
 test pattern-plan-1 {the bench's list reads 16 words, two of them after the deselected edge} -body {
     set result [plan $cycles]
-    list [llength [dict get $result reads]] [dict get $result rereads] \
-        [format 0x%X [dict get $result background]]
-} -result {16 {24 26} 0xA}
+    list [llength [dict get $result reads]] [dict get $result rereads]
+} -result {16 {24 26}}
 
 test pattern-plan-2 {a list one cycle short is refused} -body {
     maatilekit::pattern::plan [lrange $cycles 0 end-1] $corners 4 64
@@ -82,6 +81,14 @@ test pattern-plan-9 {an address past the last word is refused} -body {
 test pattern-plan-10 {an unknown operation is refused} -body {
     plan [changed 16 {idle 44 0x5}]
 } -returnCodes error -result {cycle 16 has an unknown operation idle}
+
+test pattern-plan-12 {a read of a word that was never written is refused} -body {
+    plan [changed 31 {read 57}]
+} -returnCodes error -result {the read of cycle 31 reads word 57 before it is written}
+
+test pattern-plan-13 {a deselected edge to a word that was never written is refused} -body {
+    plan [changed 16 {deselect 45 0x5}]
+} -returnCodes error -result {word 45 of the deselected edge of cycle 16 is not written before it}
 
 test pattern-plan-11 {a deselected edge that follows a read is refused} -body {
     plan [lreplace $cycles 14 15 {deselect 44 0x5} {write 0 0xA}]
@@ -129,14 +136,14 @@ test pattern-period-1 {each supply selects its own corner's cycle} -body {
 # ------------------------------------------------------------------------------
 # Stand-in macro
 # ------------------------------------------------------------------------------
-# The stand-in holds every node of the bench's initial conditions as a
-# resistor to ground, and draws each DOUT bit with an ideal source from the
-# expected reads. CE falls 0.5 ns after each served edge and returns 3.0 ns
-# after it, and around the deselected edge it follows CS. Changes move one
-# read's edge or level, add a dip in a cycle or move CE's return: {read
-# cycle bit access level}, {dip cycle bit level} and {enable cycle return},
-# with times in ns after the cycle's edge and levels as fractions of the
-# supply. A return past the next edge leaves CE low there.
+# The stand-in has the macro's ports and its net CE alone, and draws each
+# DOUT bit with an ideal source from the expected reads, starting at the
+# complement of the first read. CE falls 0.5 ns after each served edge and
+# returns 3.0 ns after it, and around the deselected edge it follows CS.
+# Changes move one read's edge or level, add a dip in a cycle or move CE's
+# return: {read cycle bit access level}, {dip cycle bit level} and {enable
+# cycle return}, with times in ns after the cycle's edge and levels as
+# fractions of the supply. A return past the next edge leaves CE low there.
 
 proc standin {name args} {
     set result [plan $::cycles]
@@ -168,28 +175,13 @@ proc standin {name args} {
     }
 
     set lines [list "* stand-in sram64x4 $name for the pattern bench tests"]
-    lappend lines ".subckt pattern_cells VGND"
-    for {set row 0} {$row < 16} {incr row} {
-        for {set column 0} {$column < 4} {incr column} {
-            lappend lines "RQ${row}_$column q${row}_$column VGND 1meg" \
-                          "RQB${row}_$column qb${row}_$column VGND 1meg"
-        }
-    }
-    lappend lines ".ends pattern_cells" ".subckt pattern_pair VGND" \
-                  "X0 VGND pattern_cells" "X1 VGND pattern_cells" ".ends pattern_pair" \
-                  ".subckt pattern_core VGND" "XS0 VGND pattern_pair" "XS1 VGND pattern_pair" \
-                  ".ends pattern_core"
     lappend lines ".subckt sram64x4 CLK CS WE ADDR0 ADDR1 ADDR2 ADDR3 ADDR4 ADDR5\
         DIN0 DIN1 DIN2 DIN3 DOUT0 DOUT1 DOUT2 DOUT3 VPWR VGND"
-    foreach net {Q0 QB0 Q1 QB1 Q2 QB2 Q3 QB3 RST_B ACTIVE} {
-        lappend lines "R$net $net VGND 1meg"
-    }
-    lappend lines "XCORE VGND pattern_core"
 
     set points [list 0 vdd]
     set deselected [lsearch -index 0 $::cycles deselect]
     for {set cycle 1} {$cycle <= 32} {incr cycle} {
-        set clock [expr {1.0 + ($cycle - 1) * $period}]
+        set clock [expr {1.0 + $cycle * $period}]
         if {$cycle == $deselected + 1} {
             lappend points [format %.3fn [expr {$clock - 0.35}]] vdd [format %.3fn [expr {$clock - 0.25}]] 0 \
                            [format %.3fn [expr {$clock + $period - 0.35}]] 0 \
@@ -208,10 +200,10 @@ proc standin {name args} {
     lappend lines "VCE CE VGND PWL([join $values { }])"
 
     for {set bit 0} {$bit < 4} {incr bit} {
-        set level  [expr {([dict get $result background] >> $bit) & 1 ? 1.0 : 0.0}]
+        set level  [expr {([lindex $reads 0 2] >> $bit) & 1 ? 0.0 : 1.0}]
         set points [list 0 [format "%.3f*vdd" $level]]
         for {set cycle 1} {$cycle <= 32} {incr cycle} {
-            set clock [expr {1.0 + ($cycle - 1) * $period}]
+            set clock [expr {1.0 + $cycle * $period}]
             set index [lsearch -index 0 $reads $cycle]
             if {$index >= 0} {
                 set delay 2.0
@@ -244,14 +236,21 @@ proc standin {name args} {
     return $path
 }
 
-# The deck at a fixed period, title line first, then the models and the
-# stand-in, as the sign-off command supplies them.
-set deck_path [file join $folder pattern.sp]
+# The deck at a fixed period, with and without the probes, title line
+# first, then the models and the stand-in, as the sign-off command
+# supplies them.
+set deck_path  [file join $folder pattern.sp]
+set probe_path [file join $folder pattern_probes.sp]
 exec [info nameofexecutable] [file join $benches pattern_deck.tcl] \
     --period $period --output $deck_path
+exec [info nameofexecutable] [file join $benches pattern_deck.tcl] \
+    --period $period --probes 1 --output $probe_path
 
-proc deck {macro} {
-    set handle [open $::deck_path r]
+proc deck {macro {path ""}} {
+    if {$path eq ""} {
+        set path $::probe_path
+    }
+    set handle [open $path r]
     set lines [split [read $handle] \n]
     close $handle
     return [join [list [lindex $lines 0] \
@@ -277,18 +276,29 @@ set standins [dict create \
     dip_above    [standin dip_above {dip 20 0 0.91}] \
     reread_wrong [standin reread_wrong {read 26 2 2.0 1.0} {read 27 2 2.0 1.0}] \
     late         [standin late {read 13 3 5.2}] \
-    slow_early   [standin slow_early {read 8 2 3.1} {read 32 1 2.9}] \
-    slow_late    [standin slow_late {read 8 2 2.9} {read 32 1 3.1}] \
+    slow_early   [standin slow_early {read 9 2 3.1} {read 32 1 2.9}] \
+    slow_late    [standin slow_late {read 9 2 2.9} {read 32 1 3.1}] \
+    first_slow   [standin first_slow {read 8 2 4.0}] \
     enable_early [standin enable_early {enable 2 3.6} {enable 30 3.4}] \
     enable_late  [standin enable_late {enable 2 3.4} {enable 30 3.6}] \
     enable_lost  [standin enable_lost {enable 12 5.3}]]
+
+# The deck without probes runs on a stand-in that has the ports alone.
+set ports_only [file join $folder ports_only.spice]
+set handle [open [dict get $standins clean] r]
+set text [read $handle]
+close $handle
+set handle [open $ports_only w]
+puts $handle [regsub -line {^VCE .*$} $text "* no CE"]
+close $handle
 
 set list [list]
 dict for {name macro} $standins {
     lappend list [list [deck $macro] [file join $folder $name]]
 }
+lappend list [list [deck $ports_only $deck_path] [file join $folder ports_only]]
 set outputs [dict create]
-foreach name [dict keys $standins] output [maatilekit::spice::run_many $list 2] {
+foreach name [list {*}[dict keys $standins] ports_only] output [maatilekit::spice::run_many $list 2] {
     dict set outputs $name [maatilekit::spice::figures $output]
 }
 
@@ -344,6 +354,22 @@ test pattern-deck-10 {the slowest read is found in the first read} -body {
 test pattern-deck-11 {the slowest read is found in the last read} -body {
     format %.3f [figure slow_late t_read_ns]
 } -result 3.100
+
+test pattern-deck-16 {the deck without probes reads the ports alone and prints no enable time} -body {
+    list {*}[counts ports_only] [format %.3f [figure ports_only t_read_ns]] \
+        [dict exists [dict get $outputs ports_only] t_enable_ns]
+} -result {0 64 0 2.000 0}
+
+test pattern-deck-17 {the first read, whose DOUT starts undefined, is not timed} -body {
+    list {*}[counts first_slow] [format %.3f [figure first_slow t_read_ns]]
+} -result {0 64 0 2.000}
+
+test pattern-deck-18 {the deck sets no initial condition and reads no net inside the macro} -body {
+    set handle [open [file join $benches pattern.sp] r]
+    set text [read $handle]
+    close $handle
+    list [regexp -line {^\.ic} $text] [regexp {xdut\.} $text]
+} -result {0 0}
 
 test pattern-deck-13 {the latest enable return is found in an early cycle} -body {
     format %.3f [figure enable_early t_enable_ns]
@@ -480,8 +506,8 @@ proc generate {args} {
 test pattern-generator-1 {an earlier CS setup moves only the CS edges} -body {
     set early [generate --period 9 --cs-setup 1.0]
     set usual [generate --period 9]
-    list [regexp {VCS cs 0 PWL\(\n\+ 0 \{vdd\}  \{15\*period\+-0.050n\}} $early] \
-        [regexp {VCS cs 0 PWL\(\n\+ 0 \{vdd\}  \{15\*period\+0.450n\}} $usual] \
+    list [regexp {VCS cs 0 PWL\(\n\+ 0 \{vdd\}  \{16\*period\+-0.050n\}} $early] \
+        [regexp {VCS cs 0 PWL\(\n\+ 0 \{vdd\}  \{16\*period\+0.450n\}} $usual] \
         [string equal [regsub {VCS cs 0 PWL\([^)]*\)} $early {}] [regsub {VCS cs 0 PWL\([^)]*\)} $usual {}]]
 } -result {1 1 1}
 
