@@ -134,13 +134,7 @@ proc pwl {steps initial} {
     return [maatilekit::spice::pwl $shifted $initial $edge]
 }
 
-set steps [dict create CLK {} WE {}]
-for {set index 0} {$index < 6} {incr index} {
-    dict set steps ADDR$index {}
-}
-for {set index 0} {$index < $bits} {incr index} {
-    dict set steps DIN$index {}
-}
+set steps [maatilekit::spice::input_steps {CLK WE} $bits]
 
 set number 0
 foreach entry $cycles {
@@ -170,8 +164,6 @@ set finish [expr {$stop + [dict get $timing longest]}]
 # Deck text
 # ------------------------------------------------------------------------------
 
-set ports {CLK CS WE ADDR0 ADDR1 ADDR2 ADDR3 ADDR4 ADDR5 DIN0 DIN1 DIN2 DIN3
-           DOUT0 DOUT1 DOUT2 DOUT3 VPWR VGND}
 set rule "* [string repeat - 78]"
 
 set lines [list "* access.sp   write, then reads of both data polarities through sram64x4"]
@@ -186,12 +178,7 @@ foreach name [dict keys $steps] {
     lappend lines "V$name [string tolower $name] 0 [pwl [dict get $steps $name] 0]"
 }
 lappend lines ""
-set nets [lmap port $ports {expr {$port eq "VGND" ? "0" : [string tolower $port]}}]
-lappend lines "XDUT [join $nets { }] sram64x4"
-for {set index 0} {$index < $bits} {incr index} {
-    lappend lines [format "CDOUT%d  dout%d  0  %s" $index $index $load]
-}
-lappend lines ""
+lappend lines {*}[maatilekit::spice::macro_instance $bits $load] ""
 
 # ------------------------------------------------------------------------------
 # Initial state
@@ -442,6 +429,8 @@ lappend lines "print access_errors reads_checked" \
               "  echo \"stage times: \$&untimed_stages internal edges were not found in cycle $stage_cycle\"" \
               "end" \
               ".endc" "" ".end"
+
+set lines [maatilekit::spice::save_read $lines]
 
 set handle [open $output w]
 puts $handle [join $lines \n]

@@ -260,6 +260,8 @@ lappend lines "print decode_errors lines_checked" \
               "end" \
               ".endc" "" ".end"
 
+set lines [maatilekit::spice::save_read $lines]
+
 set handle [open $output w]
 puts $handle [join $lines \n]
 close $handle

@@ -133,15 +133,6 @@ proc bit {word index} {
     return [expr {($word >> $index) & 1}]
 }
 
-proc pattern {word} {
-    global bits
-    set text ""
-    for {set index [expr {$bits - 1}]} {$index >= 0} {incr index -1} {
-        append text [bit $word $index]
-    }
-    return $text
-}
-
 proc bench_period {corner} {
     global shortest margin
     return [expr {ceil(10.0 * [dict get $shortest $corner] * (1.0 + $margin) - 1e-9) / 10.0}]
@@ -167,13 +158,7 @@ set clock  [expr {[dict get $timing clock] - $edge / 2.0}]
 set change [expr {$clock - [dict get $timing setup]}]
 set select [expr {$clock - [dict get $timing cs_setup]}]
 
-set steps [dict create CLK {} CS {} WE {}]
-for {set index 0} {$index < 6} {incr index} {
-    dict set steps ADDR$index {}
-}
-for {set index 0} {$index < $bits} {incr index} {
-    dict set steps DIN$index {}
-}
+set steps [maatilekit::spice::input_steps {CLK CS WE} $bits]
 
 set number 1
 foreach entry $cycles {
@@ -201,8 +186,6 @@ set finish [format "{%d*period+%.3fn}" [expr {[llength $cycles] + 1}] \
 # Deck text
 # ------------------------------------------------------------------------------
 
-set ports {CLK CS WE ADDR0 ADDR1 ADDR2 ADDR3 ADDR4 ADDR5 DIN0 DIN1 DIN2 DIN3
-           DOUT0 DOUT1 DOUT2 DOUT3 VPWR VGND}
 set rule "* [string repeat - 78]"
 
 set lines [list "* pattern.sp   32-cycle write and read pattern through sram64x4 at the shortest cycle"]
@@ -237,12 +220,7 @@ foreach name [dict keys $steps] {
         [maatilekit::spice::pwl_cycles [dict get $steps $name] $start $edge]"
 }
 lappend lines ""
-set nets [lmap port $ports {expr {$port eq "VGND" ? "0" : [string tolower $port]}}]
-lappend lines "XDUT [join $nets { }] sram64x4"
-for {set index 0} {$index < $bits} {incr index} {
-    lappend lines [format "CDOUT%d  dout%d  0  %s" $index $index $load]
-}
-lappend lines ""
+lappend lines {*}[maatilekit::spice::macro_instance $bits $load] ""
 
 # ------------------------------------------------------------------------------
 # Start
@@ -262,7 +240,6 @@ lappend lines "* The macro starts from its operating point, and the first edge c
 
 lappend lines [format ".tran %.0fp %s 0 %.0fp" [expr {1000 * [dict get $timing step]}] $finish \
                    [expr {1000 * [dict get $timing longest]}]] ""
-set transient [llength $lines]
 lappend lines ".control" "run" ""
 lappend lines "let supply          = v(vpwr)\[0\]" \
               "let level_low       = 0.1*supply" \
@@ -433,10 +410,7 @@ if {$probes} {
 }
 lappend lines ".endc" "" ".end"
 
-# Only the nets that the checks read are kept. Keeping every node of the
-# extracted macro made a run about a tenth slower.
-set saved [lsort -unique [regexp -all -inline {v\([a-z0-9_.]+\)} [join [lrange $lines $transient end] \n]]]
-set lines [linsert $lines $transient ".save [join $saved { }]" ""]
+set lines [maatilekit::spice::save_read $lines]
 
 set handle [open $output w]
 puts $handle [join $lines \n]

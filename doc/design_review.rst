@@ -20,6 +20,8 @@ reviewer's reading of the control and its clocking, which differ from the
 plan (the input registers are clocked by the gated clock and CS is not
 registered), made with ngspice probes of the macro schematic. M8 to M11
 come from a second reading of the control as built, made the same way.
+M12, M13 and P3 were found in building the pattern bench and searching
+the shortest cycle on the extracted macro.
 
 .. list-table::
    :header-rows: 1
@@ -62,10 +64,11 @@ come from a second reading of the control as built, made the same way.
        rebuilds only its cell, and the macro is extracted with capacitance
        only in CI.
      - The CI wall time printed by every CI run, and the 2-core timetable
-       (CI timetable, section 2): 2897 s on a clean clone of
-       decba90, inside 60 minutes but over the 45-minute target, before
-       the pattern bench. The benches run with the parser and solver
-       settings of P2.
+       (CI timetable, section 2), which names its run. The pattern bench
+       runs at each corner's shortest passing cycle plus 10 % and keeps
+       only the nets that its checks read, and the test suites run two
+       at a time. The benches run with the parser and solver settings of
+       P2.
    * - R4
      - A StrongARM latch with minimum latch devices has about 190 mV of offset
        sigma whatever its input pair, and a single Pelgrom coefficient
@@ -284,9 +287,13 @@ come from a second reading of the control as built, made the same way.
      - Test suite tests/control.test on the macro schematic with a stand-in
        core: a deselected write edge after a selected write gives no GCLK,
        ACTIVE, WLEN, WDEN or SAE and leaves DOUT unchanged, and CS changing
-       while CLK is high gives no pulse. The extracted check is the pattern
-       bench's deselected edges and the row modes, not built yet
-       (``sram64x4:spec:modes``).
+       while CLK is high gives no pulse. On the extracted macro the pattern
+       bench follows the write of word 0 with a deselected write edge to
+       word 44, rereads both and counts any DOUT change in writes and in
+       that edge (row deselect_errors at tt, ss and ff, macro datasheet,
+       section 6.1). Edges across wake-ready wait for the row modes
+       (``sram64x4:spec:modes``). At ss and -40 C the edge was served
+       with CS 0.5 ns before CLK (row M12).
    * - P1
      - The read SNM bench traced the butterfly along 45-degree lines up to the
        ends of its sweep, where a forced node leaves the 0 to VDD box and the
@@ -380,7 +387,7 @@ come from a second reading of the control as built, made the same way.
      - low
      - No change. The word line's metal 3 has about 7 ohm against its
        driver's 4.4 kohm (array core datasheet, section 7).
-     - The "rc" access run at ss outside CI (macro datasheet, section 7.1):
+     - The "rc" access run at ss outside CI (macro datasheet, section 8.1):
        the least split is 112.6 mV at 125 C against 111.6 mV without the
        resistance. Column 3 of bit 3, at the far end, is still not read,
        and is a listed miss.
@@ -422,9 +429,10 @@ come from a second reading of the control as built, made the same way.
        time apart. The fix planned with the sleep circuit's wake-ready is
        to change CE only while the gate's latch is shut, for example by
        registering the idle term on the falling CLK edge.
-     - Not covered. The pattern bench must measure the shortest cycle, and
-       control.test must sweep an edge across the return of RST_B and
-       check that every served edge takes the inputs present at CLK.
+     - The pattern bench's cycle search measures the shortest cycle at
+       each corner (macro datasheet, section 6.2), and the bench runs 10 %
+       above it. control.test does not yet sweep an edge across the return
+       of RST_B, so the late service itself is not covered.
    * - M9
      - The enable gate lengthens the CS setup. At ss and -40 C on the
        schematic, CS to CE takes 0.159 ns, GCLK moved by 18 ps with CS
@@ -446,10 +454,10 @@ come from a second reading of the control as built, made the same way.
      - medium
      - No change in this revision, because a later SAE adds its delay to
        the access, which leaves 0.400 ns at ss and -40 C with wiring
-       resistance (macro datasheet, section 7.1). A replica-bitline timer,
+       resistance (macro datasheet, section 8.1). A replica-bitline timer,
        planned for the next release, makes SAE follow the cell's current.
      - Mismatch run of the access bench at ss and 125 C outside CI (macro
-       datasheet, section 7.2). Every read of ten samples was right, but
+       datasheet, section 8.2). Every read of ten samples was right, but
        the split fell below 90 mV in two of them (least 77.8 mV), so the
        finding stands. Not in CI.
    * - M11
@@ -461,6 +469,55 @@ come from a second reading of the control as built, made the same way.
      - No change to the circuit. The datasheet says that DOUT can glitch
        in such a read.
      - Not covered. The access bench reads only complemented data.
+   * - M12
+     - At ss and -40 C on the extracted macro, a deselected write edge
+       with CS falling 0.5 ns before CLK was served. CE fell through half
+       supply 0.31 ns after CS and 0.19 ns before CLK, GCLK rose 0.36 ns
+       after CLK, and the edge wrote word 44.
+     - high
+     - Not fixed in this revision. An and3b_2 or and3b_4 in place of the
+       and3b_1 enable gate took 0.376 ns and 0.302 ns from CS to CE and
+       still let the edge through, because the gate's first stage sets
+       the delay. CS to CE and the clock gate's GATE setup of 0.326 ns
+       (kit Liberty, ss_n40C_1v60) call for about 0.64 ns. The datasheet
+       requires CS to change
+       at least 1.0 ns before CLK at ss and -40 C, where the pattern
+       passed. The enable is to be reworked when the sleep circuit's
+       wake-ready joins it (row M8).
+     - Cycle search at ss and -40 C outside CI (macro datasheet,
+       section 6.3). Not in CI, because the pattern rows run at each
+       corner's own temperature, ss at 125 C, where the edge is not
+       served.
+   * - M13
+     - The shortest cycle at ss is 9.359 ns at -40 C against 8.450 ns at
+       125 C. The bench's 9.3 ns cycle at ss, set from the corner's own
+       temperature, would fail at -40 C, and 10 % above 9.359 ns is
+       10.3 ns, over the plan's 10 ns.
+     - medium
+     - Not fixed in this revision. The datasheet gives 10.3 ns as the
+       cycle to use at ss. A reset chain whose delay tracks the word-line
+       and sense timing, such as the replica-bitline timer planned for
+       the next release, would shorten the cold cycle.
+     - Cycle search at ss and -40 C outside CI (macro datasheet,
+       section 6.2). The row cycle_time holds the bench's 9.3 ns at ss
+       and 125 C only.
+   * - P3
+     - A bench that sets initial conditions or reads nets inside the
+       macro cannot run when a planted fault changes the layout, because
+       only the nets labelled in the top cell keep their names there.
+       Such a bench fails under every layout fault, whether or not its
+       checks would see it. The first pattern deck set the array and
+       the output latch by initial conditions.
+     - high
+     - The pattern deck reads the ports alone and starts from the
+       operating point, with the first edge one cycle later. Every word
+       is written before it is read, and DOUT is not judged before the
+       first read.
+     - Test pattern-deck-18 (no initial condition and no inner net in the
+       committed deck), pattern-deck-16 (the deck runs on a stand-in with
+       the ports alone), and the planted fault alias_address in the
+       sign-off run of CI on commit 352b267, where the row pattern failed
+       with 4 wrong bits at tt, ss and ff (macro datasheet, section 6.4).
 
 2. Clock Gate Enable Near a CLK Edge
 ====================================

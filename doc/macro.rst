@@ -159,8 +159,9 @@ The rules below hold for the user of the macro.
    10 ns cycle. The bench holds CS high throughout, so it says nothing of
    CS setup, which the enable gate lengthens (design review, row M9).
 3. Edges must keep at least the shortest cycle time apart (section 3.3).
-   The access bench uses 10 ns at every point. The shortest cycle is
-   measured with the pattern bench, which is not built yet.
+   The access bench uses 10 ns at every point. The cycle to use at each
+   corner is given in section 6.2, and at ss and -40 C CS must change at
+   least 1.0 ns before CLK (section 6.3).
 4. At power-up the cycle flop may come up high and run one cycle on
    whatever its registers hold, and the output latch may sit between its
    states. DOUT is undefined until the first read, and the first edge
@@ -298,7 +299,7 @@ The rising DOUT edge is the slower at every point, because it passes both
 gates of the output latch. The slowest access, 5.015 ns at ss and -40 C,
 leaves 0.985 ns to the 6 ns row. The least split, 111.6 mV at ss and
 125 C, is 21.6 mV above the 90 mV of six offset sigmas with nominal
-devices. Section 7.2 gives it under mismatch.
+devices. Section 8.2 gives it under mismatch.
 
 The same run gave the write and decode figures below.
 
@@ -370,7 +371,208 @@ ss and 125 C, 1.686 ns before SAE. The column select passes 90 % at most
 well before the amplifier fires, although the core's stretch row
 select_time is missed at ss.
 
-6 Second Simulation
+6 Pattern Test and Cycle Time
+=============================
+
+6.1 Pattern bench
+-----------------
+
+benches/pattern.sp is typed out by benches/pattern_deck.tcl (``make
+benches``) and runs on the extracted macro at each corner's own
+temperature. It applies 32 cycles at the corner's bench cycle (section
+6.2), with the input timing of the access bench: ADDR, DIN, WE and CS
+change 0.5 ns before each rising CLK edge, CLK is high for half of each
+cycle and every DOUT carries 20 fF. The cycles are listed below.
+
+======  ============  =====================================================
+Cycle   Operation     Purpose
+======  ============  =====================================================
+1-4     write 0101    corner words 0, 3, 60 and 63
+5-7     write 1010    words 1, 59 and 44, next to a corner word in ADDR0,
+                      ADDR2 and ADDR4 alone
+8-14    read          words 0, 1, 63, 59, 60, 44 and 3
+15      write 1010    word 0
+16      deselected    CS low, WE high, word 44, data 0101
+17-19   write 1010    corner words 3, 60 and 63
+20-23   write 0101    words 61, 11, 32 and 56, next to a corner word in
+                      ADDR1, ADDR3, ADDR5 and ADDR2 alone
+24-32   read          words 0, 32, 44, 61, 63, 11, 3, 56 and 60
+======  ============  =====================================================
+
+Each corner word is read with both data. For every address bit, a word
+that differs from a corner word in that bit alone is written with the
+other data after the corner word and before its read, so a lost, stuck or
+joined address bit returns the neighbour's data. Consecutive reads return
+complementary words, so every read changes every DOUT bit and a read that
+does not happen cannot pass. Cycle 16 follows the write of word 0 with an
+edge that must do nothing, and words 0 and 44 are read again in cycles 24
+and 26. The generator refuses a cycle list that breaks any of these rules
+or reads a word before writing it (lib/pattern.tcl).
+
+The deck sets no initial condition and reads no net inside the macro,
+because a planted fault that changes the layout leaves only the ports
+with their names. The macro starts from its operating point, and the
+first edge comes one cycle later, as operating rule 4 (section 3.4)
+requires. DOUT is not judged before the first read, and the first read is
+not timed.
+
+A read is right where every DOUT bit stands beyond 90 % of its level at
+the next rising CLK edge, or one cycle after the last edge. In every write
+and in the deselected edge after the first read, every DOUT bit must stay
+beyond 90 % of the level of the last read for the whole cycle. The
+figures are listed below.
+
+=================  ======================================================
+Figure             Meaning
+=================  ======================================================
+errors             wrong DOUT bits over the 16 reads
+bits_checked       DOUT bits compared, 64
+deselect_errors    DOUT bits that left their level in a write or in the
+                   deselected edge, and wrong bits in the reads of
+                   cycles 24 and 26
+t_cycle_ns         mean CLK period, first to last edge
+t_read_ns          greatest CLK to DOUT at 50 % over the reads after the
+                   first, printed only when every bit changed inside its
+                   cycle
+=================  ======================================================
+
+The rows pattern (at most 0 bits) and pattern_checked (at least 64 bits)
+of the specification, the project's row deselect_errors (at most 0 bits)
+and the project's row cycle_time judge the bench. cycle_time holds the
+bench's cycle at ss to at most 10 ns, the plan's target. The deck takes
+its cycle from the supply, which differs at every corner (1.62 V at ss,
+1.80 V at tt and 1.98 V at ff), so one deck serves the three corners.
+
+6.2 Shortest cycle
+------------------
+
+The shortest cycle at which the pattern passes was found for each corner
+outside CI by sizing/min_cycle.tcl. The search takes the run folder that
+``signoff sim signoff/sram64x4.toml pattern --corner X`` leaves, with the
+extracted macro, and reruns its deck with the cycle replaced, and where
+asked the temperature and the deck below the model header. It bisects
+between a cycle that fails and one that passes. A run that ngspice voids
+counts as failing, which can only lengthen the result. The search
+assumes a single boundary between failing and passing cycles, which it
+does not prove. The results are listed below.
+
+=========  ======  ============  ============  ==========
+Corner     Temp    Longest       Shortest      Bench
+           (C)     failing (ns)  passing (ns)  cycle (ns)
+=========  ======  ============  ============  ==========
+tt         27      5.519         5.616         6.2
+ss         125     8.363         8.450         9.3
+ff         -40     3.875         3.950         4.4
+ss (1)     -40     9.281         9.359         (none)
+=========  ======  ============  ============  ==========
+
+(1) With CS changing 1.0 ns before CLK (section 6.3).
+
+The searches ran on the deck of commit 9ae630f, which started from
+initial conditions with the first edge at 1 ns. Both cycles of each row
+were rerun with the deck of CI, which starts from the operating point, and
+gave the same verdicts. A failing cycle shows wrong reads because an edge
+that comes before CE has returned is not served (section 3.3).
+
+The bench runs at the shortest passing cycle plus 10 %, rounded up to
+0.1 ns, and holds cycle_time at ss with 9.3 ns. At ss and -40 C the
+shortest cycle is 9.359 ns, longer than at 125 C, because the reset
+chain's delay cells are slowest in the cold. The bench's 9.3 ns would
+fail there, and the same margin gives 10.3 ns, over the plan's 10 ns
+(design review, row M13). The cycle to use is therefore given over
+temperature below.
+
+======  =============  ===================================================
+Corner  Cycle (ns)     Source
+======  =============  ===================================================
+tt      6.2            search at 27 C only
+ss      10.3           search at -40 C, with CS 1.0 ns before CLK
+ff      4.4            search at -40 C only
+======  =============  ===================================================
+
+6.3 CS setup at ss and -40 C
+----------------------------
+
+At ss and -40 C the deselected edge of cycle 16 was served when CS fell
+0.5 ns before CLK. In the run at an 11 ns cycle (deck of commit 9ae630f),
+CE fell through half
+supply 0.31 ns after CS and 0.19 ns before CLK, GCLK rose 0.36 ns after
+CLK, and word 44 took the edge's 0101. Both rereads of word 44 were wrong
+(errors 4, deselect_errors 4). With CS falling 1.0 ns before CLK the
+pattern passed at 11 ns. CS must therefore change at least 1.0 ns before
+CLK at ss and -40 C. This is one measured point, not a characterised
+setup time. The kit's Liberty (ss_n40C_1v60) gives the clock gate a setup
+of GATE falling to CLK of 0.326 ns at its smallest transitions, so CS to
+CE (0.314 ns) and that setup call for about 0.64 ns, which the 0.5 ns of
+the bench does not give. An and3b_2 or and3b_4 in place of the and3b_1
+enable gate took 0.376 ns and 0.302 ns from CS to CE, because the gate's
+first stage sets that delay, and still let the edge through (design
+review, row M12). The pattern rows hold at ss at 125 C, the corner's own
+temperature, where CS at 0.5 ns passes.
+
+6.4 Results
+-----------
+
+The results of the sign-off run of CI on commit 352b267 are listed
+below. The rows pattern, pattern_checked, deselect_errors and cycle_time
+held at every point.
+
+======  ======  =======  =====  ============  ========  ==========
+Corner  Temp    Cycle    Wrong  Bits          Deselect  Slowest
+        (C)     (ns)     bits   checked       errors    read (ns)
+======  ======  =======  =====  ============  ========  ==========
+tt      27      6.2      0      64            0         3.053
+ss      125     9.3      0      64            0         4.639
+ff      -40     4.4      0      64            0         2.213
+======  ======  =======  =====  ============  ========  ==========
+
+The slowest read at ss and 125 C, 4.639 ns, is within 0.5 % of the access
+bench's 4.617 ns in the same run (section 5.2), although the pattern reads
+other words at a shorter cycle. In that run the planted fault
+alias_address made the row pattern fail with 4 wrong bits at each of the
+three corners.
+
+6.5 Second check of the shortest cycle
+--------------------------------------
+
+An edge is served once CE has returned high and met the clock gate
+latch's setup. The shortest cycle is therefore estimated as the latest
+return of CE after its edge, t_enable, plus the setup of GATE to rising
+CLK of sky130_fd_sc_hd__dlclkp_4 from the kit's Liberty at its smallest
+transitions. t_enable was measured with the deck's probes (``tclsh
+benches/pattern_deck.tcl --probes 1``) at the shortest passing cycle of
+each search, and the Liberty file nearest each point was read. The
+comparison is listed below.
+
+======  =====  ========  ======================  ========  ========  ==========
+Corner  Temp   t_enable  Liberty setup (ns)      Estimate  Search    Estimate
+        (C)    (ns)                              (ns)      (ns)      to search
+======  =====  ========  ======================  ========  ========  ==========
+tt      27     5.410     0.130 (tt_025C_1v80)    5.540     5.616     -1.4 %
+ss      125    8.236     0.262 (ss_100C_1v60)    8.498     8.450     +0.6 %
+ff      -40    3.800     0.080 (ff_n40C_1v95)    3.880     3.950     -1.8 %
+ss (1)  -40    9.168     0.257 (ss_n40C_1v60)    9.425     9.359     +0.7 %
+======  =====  ========  ======================  ========  ========  ==========
+
+The estimate lies within 2 % of the search at every point, so a factor
+of 2 in either, or a search that closed on the wrong side, would show.
+
+6.6 Planted fault alias_address
+-------------------------------
+
+The planted fault tests/faults/alias_address.patch gives every PA
+predecoder gate ADDR2 where it read ADDR3, in the generated netlist and in
+the layout alike, so LVS still matches (sram64x4 and sram64x4_core pass
+lvs and drc with it applied). Two words that differ in ADDR3 alone then
+share one physical row. The sign-off command applies it to a copy,
+rebuilds sram64x4_core and sram64x4, and requires the row pattern to
+fail. In a run of the patched macro at tt and 27 C outside CI, with a
+6.1 ns cycle, the read of word 3 in cycle 30 returned 0101, the data
+written to word 11 in cycle 21, so errors was 4. The decode check of the
+test suite core_netlist.test also fails on the patched netlist. The decode
+bench was not run on it.
+
+7 Second Simulation
 ===================
 
 The access time is compared at ss, 1.62 V and 125 C with the sum of its
@@ -414,10 +616,10 @@ own sum.
 On the extracted macro the same access takes 4.617 ns (section 5.2),
 1.79 times the schematic's, for the reason of row A1.
 
-7 Runs Outside CI
+8 Runs Outside CI
 =================
 
-7.1 Wiring resistance
+8.1 Wiring resistance
 ---------------------
 
 CI extracts the macro with capacitance only. The run ``signoff sim
@@ -446,7 +648,7 @@ SAE and the word line are slowed alike. The bench reads columns 1 and 2
 of every bit, so column 3 of bit 3, at the word line's far end, is not
 read.
 
-7.2 Mismatch
+8.2 Mismatch
 ------------
 
 The run ``signoff sim signoff/sram64x4.toml access --corner ss --samples
@@ -477,18 +679,23 @@ the read current. 77.8 mV is still 8.7 times the amplifier's offset
 sigma at ss and 125 C (8.97 mV, design review section 3), but the stretch
 row's 90 mV does not hold under mismatch.
 
-8 Open Items
+9 Open Items
 ============
 
 The items below are not measured in this revision.
 
 1. Setup and hold of the inputs and of CS, and the least CLK high time,
    wait for the Liberty views (design review, rows M2 and M3).
-2. The shortest cycle time at each corner waits for the pattern bench.
+2. The shortest cycle was searched at tt and ff at their own temperatures
+   only, and at ss at both. The CS setup at ss and -40 C is one measured
+   point (section 6.3).
 3. The access bench runs on the capacitance-only extraction in CI. The
-   "rc" run of section 7.1 is made outside CI, at ss only.
+   "rc" run of section 8.1 is made outside CI, at ss only.
 4. The access bench runs without mismatch in CI. Ten mismatch samples at
-   ss and 125 C were run outside it (section 7.2), and no run was made at
+   ss and 125 C were run outside it (section 8.2), and no run was made at
    the sf and fs corners.
 5. The sleep circuit, the SLEEP port and the wake-ready input of the clock
    gate's enable are not built.
+6. The pattern bench and the cycle search run without mismatch and on the
+   capacitance-only extraction. The 10 % margin of the bench cycle is not
+   derived from a mismatch or wiring-resistance run.

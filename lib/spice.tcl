@@ -320,6 +320,66 @@ proc maatilekit::spice::memory_ic {memory latch rows columns bits} {
     return $lines
 }
 
+# ------------------------------------------------------------------------------
+# Keep only the nets that a control block reads
+# ------------------------------------------------------------------------------
+# A .save card with every v() that the lines from the line ".control" on
+# read goes in before that line. Keeping every node of an extracted cell
+# made a run of the decode bench a tenth slower.
+
+proc maatilekit::spice::save_read {lines} {
+    set start [lsearch -exact $lines ".control"]
+    if {$start < 0} {
+        error "the deck has no control block"
+    }
+    set nets [lsort -unique [regexp -all -inline {v\([A-Za-z0-9_.]+\)} [join [lrange $lines $start end] \n]]]
+    if {![llength $nets]} {
+        error "the control block reads no net"
+    }
+    return [linsert $lines $start ".save [join $nets { }]" ""]
+}
+
+# ------------------------------------------------------------------------------
+# Empty step lists of the macro's inputs
+# ------------------------------------------------------------------------------
+# The first names come first, then ADDR0 to ADDR5 and the DIN bits, which
+# sets the order of the sources in a deck.
+
+proc maatilekit::spice::input_steps {first bits} {
+    set steps [dict create]
+    foreach name $first {
+        dict set steps $name {}
+    }
+    for {set index 0} {$index < 6} {incr index} {
+        dict set steps ADDR$index {}
+    }
+    for {set index 0} {$index < $bits} {incr index} {
+        dict set steps DIN$index {}
+    }
+    return $steps
+}
+
+# ------------------------------------------------------------------------------
+# The macro under test with a load on each DOUT
+# ------------------------------------------------------------------------------
+
+proc maatilekit::spice::macro_instance {bits load} {
+    set ports [list CLK CS WE ADDR0 ADDR1 ADDR2 ADDR3 ADDR4 ADDR5]
+    for {set index 0} {$index < $bits} {incr index} {
+        lappend ports DIN$index
+    }
+    for {set index 0} {$index < $bits} {incr index} {
+        lappend ports DOUT$index
+    }
+    lappend ports VPWR VGND
+    set nets  [lmap port $ports {expr {$port eq "VGND" ? "0" : [string tolower $port]}}]
+    set lines [list "XDUT [join $nets { }] sram64x4"]
+    for {set index 0} {$index < $bits} {incr index} {
+        lappend lines [format "CDOUT%d  dout%d  0  %s" $index $index $load]
+    }
+    return $lines
+}
+
 proc maatilekit::spice::level {value} {
     return [expr {$value ? "{vdd}" : "0"}]
 }

@@ -100,4 +100,27 @@ set ngbehavior=hsa
 option klu
 }
 
+test spice-save-1 {the nets read in the control block are saved, once each, before it} -body {
+    maatilekit::spice::save_read [list "V1 a 0 1" "R1 a b 1k" "* v(c) in a comment above" \
+        ".control" "meas tran x find v(b) at=1n" "print v(a) v(b)" ".endc"]
+} -result {{V1 a 0 1} {R1 a b 1k} {* v(c) in a comment above} {.save v(a) v(b)} {} .control {meas tran x find v(b) at=1n} {print v(a) v(b)} .endc}
+
+test spice-save-2 {a deck without a control block is refused} -body {
+    maatilekit::spice::save_read [list "V1 a 0 1" ".tran 1n 10n"]
+} -returnCodes error -result {the deck has no control block}
+
+test spice-save-3 {a control block that reads no net is refused} -body {
+    maatilekit::spice::save_read [list "V1 a 0 1" ".control" "op" ".endc"]
+} -returnCodes error -result {the control block reads no net}
+
+test spice-steps-1 {the inputs' step lists come in the order of the deck's sources} -body {
+    dict keys [maatilekit::spice::input_steps {CLK WE} 2]
+} -result {CLK WE ADDR0 ADDR1 ADDR2 ADDR3 ADDR4 ADDR5 DIN0 DIN1}
+
+test spice-cycles-1 {a step of a cycle-timed source is drawn at its cycle and offset} -body {
+    maatilekit::spice::pwl_cycles {1 0.45 1 1.5 0.95 0} 0 0.1
+} -result {PWL(
++ 0 0  {1*period+0.450n} 0  {1*period+0.550n} {vdd}  {1.5*period+0.950n} {vdd}
++ {1.5*period+1.050n} 0 )}
+
 cleanupTests
