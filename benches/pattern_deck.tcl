@@ -23,7 +23,7 @@ set output  [file join $folder pattern.sp]
 
 set shortest [dict create ss 8.450 tt 5.616 ff 3.950]
 set supplies [dict create ss 1.62 tt 1.80 ff 1.98]
-set margin   0.10
+set margin   0.05
 
 # ------------------------------------------------------------------------------
 # Timing within a cycle in ns

@@ -226,6 +226,8 @@ foreach read $reads {
 lappend lines "" "let reads_checked = $index" \
     "print slice_errors bl_split_mv reads_checked dl_common_drop_mv dl_high_drop_mv" ".endc" "" ".end"
 
+set lines [maatilekit::spice::save_read $lines]
+
 set handle [open $output w]
 puts $handle [join $lines \n]
 close $handle

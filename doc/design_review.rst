@@ -65,9 +65,9 @@ the shortest cycle on the extracted macro.
        only in CI.
      - The CI wall time printed by every CI run, and the 2-core timetable
        (CI timetable, section 2), which names its run. The pattern bench
-       runs at each corner's shortest passing cycle plus 10 % and keeps
-       only the nets that its checks read, and the test suites run two
-       at a time. The benches run with the parser and solver settings of
+       runs at each corner's shortest passing cycle plus 5 %, the
+       extracted benches keep only the nets that their checks read, and
+       the test suites run two at a time (CI timetable, section 5). The benches run with the parser and solver settings of
        P2.
    * - R4
      - A StrongARM latch with minimum latch devices has about 190 mV of offset
@@ -490,16 +490,16 @@ the shortest cycle on the extracted macro.
        served.
    * - M13
      - The shortest cycle at ss is 9.359 ns at -40 C against 8.450 ns at
-       125 C. The bench's 9.3 ns cycle at ss, set from the corner's own
+       125 C. The bench's 8.9 ns cycle at ss, set from the corner's own
        temperature, would fail at -40 C, and 10 % above 9.359 ns is
        10.3 ns, over the plan's 10 ns.
      - medium
      - Not fixed in this revision. The datasheet gives 10.3 ns as the
-       cycle to use at ss. A reset chain whose delay tracks the word-line
-       and sense timing, such as the replica-bitline timer planned for
-       the next release, would shorten the cold cycle.
+       cycle to use at ss. The reset chain's delay is to be made to track
+       the array, for example with the replica-bitline timer planned for
+       the next release.
      - Cycle search at ss and -40 C outside CI (macro datasheet,
-       section 6.2). The row cycle_time holds the bench's 9.3 ns at ss
+       section 6.2). The row cycle_time holds the bench's 8.9 ns at ss
        and 125 C only.
    * - P3
      - A bench that sets initial conditions or reads nets inside the

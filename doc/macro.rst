@@ -460,27 +460,47 @@ does not prove. The results are listed below.
 Corner     Temp    Longest       Shortest      Bench
            (C)     failing (ns)  passing (ns)  cycle (ns)
 =========  ======  ============  ============  ==========
-tt         27      5.519         5.616         6.2
-ss         125     8.363         8.450         9.3
-ff         -40     3.875         3.950         4.4
+tt         27      5.519         5.616         5.9
+ss         125     8.363         8.450         8.9
+ff         -40     3.875         3.950         4.2
 ss (1)     -40     9.281         9.359         (none)
 =========  ======  ============  ============  ==========
 
 (1) With CS changing 1.0 ns before CLK (section 6.3).
 
-The searches ran on the deck of commit 9ae630f, which started from
-initial conditions with the first edge at 1 ns. Both cycles of each row
-were rerun with the deck of CI, which starts from the operating point, and
-gave the same verdicts. A failing cycle shows wrong reads because an edge
-that comes before CE has returned is not served (section 3.3).
+Each search was started as ``tclsh sizing/min_cycle.tcl --source RUN
+--folder FOLDER`` with the bounds and step counts listed below, RUN being
+the run folder of its corner.
 
-The bench runs at the shortest passing cycle plus 10 %, rounded up to
-0.1 ns, and holds cycle_time at ss with 9.3 ns. At ss and -40 C the
-shortest cycle is 9.359 ns, longer than at 125 C, because the reset
-chain's delay cells are slowest in the cold. The bench's 9.3 ns would
-fail there, and the same margin gives 10.3 ns, over the plan's 10 ns
-(design review, row M13). The cycle to use is therefore given over
-temperature below.
+=========  ======================================================
+Corner     Further options
+=========  ======================================================
+tt         ``--low 3.0 --high 6.1 --steps 5``
+ss         ``--low 6.0 --high 8.8 --steps 5``
+ff         ``--low 2.0 --high 4.4 --steps 5 --deck`` with the deck as
+           it then stood, because a void run at 2.0 ns stopped the
+           search on the run's own deck
+ss (1)     ``--temp -40 --low 6.0 --high 11.0 --steps 6 --deck`` with
+           a deck typed out by ``benches/pattern_deck.tcl --cs-setup
+           1.0``
+=========  ======================================================
+
+The searches ran on an earlier form of the deck (commit 9ae630f), which
+started from initial conditions with the first edge at 1 ns. Both cycles
+of each row were rerun with the deck of CI, which starts from the
+operating point, and gave the same verdicts. A
+failing cycle shows wrong reads because an edge that comes before CE has
+returned is not served (section 3.3).
+
+The bench runs at the shortest passing cycle plus 5 %, rounded up to
+0.1 ns, so that it checks the macro close to the boundary, and holds
+cycle_time at ss with 8.9 ns. The cycle to use, listed below, is the
+shortest passing cycle over temperature plus 10 %, rounded up to 0.1 ns,
+because the searches did not vary mismatch or wiring resistance (section
+9, item 6). At ss and -40 C the shortest cycle is 9.359 ns, longer than
+at 125 C, because the reset chain's delay cells are slowest in the cold.
+The bench's 8.9 ns would fail there, and 10 % above 9.359 ns gives
+10.3 ns, over the plan's 10 ns (design review, row M13).
 
 ======  =============  ===================================================
 Corner  Cycle (ns)     Source
@@ -495,9 +515,8 @@ ff      4.4            search at -40 C only
 
 At ss and -40 C the deselected edge of cycle 16 was served when CS fell
 0.5 ns before CLK. In the run at an 11 ns cycle (deck of commit 9ae630f),
-CE fell through half
-supply 0.31 ns after CS and 0.19 ns before CLK, GCLK rose 0.36 ns after
-CLK, and word 44 took the edge's 0101. Both rereads of word 44 were wrong
+CE fell through half supply 0.31 ns after CS and 0.19 ns before CLK, GCLK
+rose 0.36 ns after CLK, and word 44 took the edge's 0101. Both rereads of word 44 were wrong
 (errors 4, deselect_errors 4). With CS falling 1.0 ns before CLK the
 pattern passed at 11 ns. CS must therefore change at least 1.0 ns before
 CLK at ss and -40 C. This is one measured point, not a characterised
@@ -513,9 +532,10 @@ temperature, where CS at 0.5 ns passes.
 6.4 Results
 -----------
 
-The results of the sign-off run of CI on commit 352b267 are listed
-below. The rows pattern, pattern_checked, deselect_errors and cycle_time
-held at every point.
+The results of the sign-off run of CI on commit 8f3d398 are listed below.
+That run still used the earlier margin of 10 % and ngspice's default
+tolerance, so its cycles are 6.2, 9.3 and 4.4 ns. The rows pattern,
+pattern_checked, deselect_errors and cycle_time held at every point.
 
 ======  ======  =======  =====  ============  ========  ==========
 Corner  Temp    Cycle    Wrong  Bits          Deselect  Slowest
@@ -562,11 +582,12 @@ of 2 in either, or a search that closed on the wrong side, would show.
 
 The planted fault tests/faults/alias_address.patch gives every PA
 predecoder gate ADDR2 where it read ADDR3, in the generated netlist and in
-the layout alike, so LVS still matches (sram64x4 and sram64x4_core pass
-lvs and drc with it applied). Two words that differ in ADDR3 alone then
-share one physical row. The sign-off command applies it to a copy,
-rebuilds sram64x4_core and sram64x4, and requires the row pattern to
-fail. In a run of the patched macro at tt and 27 C outside CI, with a
+the layout alike, so LVS still matches. In sign-off runs of the drc and
+lvs checks alone on a patched clone outside CI, sram64x4 and
+sram64x4_core passed both. Two words that differ in ADDR3
+alone then share one physical row. The sign-off command applies the patch
+to a copy, rebuilds the macro (``make sram64x4``) and requires the row
+pattern to fail. In a run of the patched macro at tt and 27 C outside CI, with a
 6.1 ns cycle, the read of word 3 in cycle 30 returned 0101, the data
 written to word 11 in cycle 21, so errors was 4. The decode check of the
 test suite core_netlist.test also fails on the patched netlist. The decode
@@ -697,5 +718,5 @@ The items below are not measured in this revision.
 5. The sleep circuit, the SLEEP port and the wake-ready input of the clock
    gate's enable are not built.
 6. The pattern bench and the cycle search run without mismatch and on the
-   capacitance-only extraction. The 10 % margin of the bench cycle is not
+   capacitance-only extraction. The margins of section 6.2 are not
    derived from a mismatch or wiring-resistance run.

@@ -123,15 +123,26 @@ proc comment_period {corner} {
     return [list $shortest $bench]
 }
 
-test pattern-period-1 {each supply selects its own corner's cycle} -body {
+proc comment_margin {} {
+    set handle [open [file join $::benches pattern.sp] r]
+    set text [read $handle]
+    close $handle
+    if {![regexp {cycle plus (\d+) %} $text -> percent]} {
+        error "pattern.sp states no margin"
+    }
+    return [expr {1.0 + $percent / 100.0}]
+}
+
+test pattern-period-1 {each supply selects its own corner's cycle, the margin above its shortest} -body {
     set result [list]
+    set factor [comment_margin]
     foreach corner {ss tt ff} vdd {1.62 1.80 1.98} {
         lassign [comment_period $corner] shortest bench
         lappend result [expr {[deck_period $vdd] == $bench}]
-        lappend result [expr {$bench >= $shortest * 1.1 - 1e-9 && $bench < $shortest * 1.1 + 0.1}]
+        lappend result [expr {$bench >= $shortest * $factor - 1e-9 && $bench < $shortest * $factor + 0.1}]
     }
-    set result
-} -result {1 1 1 1 1 1}
+    list [expr {$factor > 1.0}] {*}$result
+} -result {1 1 1 1 1 1 1}
 
 # ------------------------------------------------------------------------------
 # Stand-in macro
