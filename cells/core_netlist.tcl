@@ -209,9 +209,9 @@ proc core_text {} {
 
 set control {
     clock_gate      dlclkp_4
-    enable_gate     and3b_1
-    address_flop    dfxtp_2
-    data_flop       dfxtp_1
+    address_flop    sdfxtp_2
+    data_flop       sdfxtp_1
+    hold_gate       or2_1
     cycle_flop      dfrtp_2
     decode_chain    {buf_1}
     reset_chain     {clkdlybuf4s50_1 clkdlybuf4s50_1 clkdlybuf4s50_1}
@@ -236,8 +236,10 @@ proc control_cell {role} {
     return [dict get $control $role]
 }
 
-proc flop {name cell clock data output} {
-    return "$name $clock $data VGND VGND VPWR VPWR $output sky130_fd_sc_hd__$cell"
+# An input register takes its own output through the scan input while its
+# select is high, so that it holds.
+proc flop {name cell clock data output select} {
+    return "$name $clock $data $output $select VGND VGND VPWR VPWR $output sky130_fd_sc_hd__$cell"
 }
 
 # A chain of delay cells from input to output, its inner nets numbered.
@@ -268,20 +270,21 @@ proc macro_text {} {
     lappend lines ".subckt sram64x4 [join [macro_ports $address_bits $bits] { }]"
 
     lappend lines {*}[title "Clock gate and input registers"]
-    lappend lines "" "* GCLK pulses only on edges with CS high while no cycle runs"
-    lappend lines [gate XCE [control_cell enable_gate] {ACTIVE RST_B CS} CE]
-    lappend lines "XCG CLK CE VGND VGND VPWR VPWR GCLK sky130_fd_sc_hd__[control_cell clock_gate]"
-    lappend lines ""
+    lappend lines "" "* GCLK pulses on every edge with CS high; CS is the gate's only enable"
+    lappend lines "XCG CLK CS VGND VGND VPWR VPWR GCLK sky130_fd_sc_hd__[control_cell clock_gate]"
+    lappend lines "" "* the registers hold from ACTIVE rising until WLGO has fallen"
+    lappend lines [gate XHLD [control_cell hold_gate] {ACTIVE WLGO} HOLD]
     for {set bit 0} {$bit < $address_bits} {incr bit} {
-        lappend lines [flop XRA$bit [control_cell address_flop] GCLK ADDR$bit AQ$bit]
+        lappend lines [flop XRA$bit [control_cell address_flop] GCLK ADDR$bit AQ$bit HOLD]
     }
     for {set bit 0} {$bit < $bits} {incr bit} {
-        lappend lines [flop XRD$bit [control_cell data_flop] GCLK DIN$bit DQ$bit]
+        lappend lines [flop XRD$bit [control_cell data_flop] GCLK DIN$bit DQ$bit HOLD]
     }
-    lappend lines [flop XRWE [control_cell data_flop] GCLK WE WEQ]
+    lappend lines [flop XRWE [control_cell data_flop] GCLK WE WEQ HOLD]
 
     lappend lines {*}[title "Self-timed cycle"]
-    lappend lines "" "* ACTIVE rises on GCLK and falls when the reset chain ends the cycle"
+    lappend lines "" "* ACTIVE rises on GCLK and falls when the reset chain ends the cycle;"
+    lappend lines "* an edge while ACTIVE is high or RST_B is low leaves it as it is"
     lappend lines "XCYC GCLK VPWR RST_B VGND VGND VPWR VPWR ACTIVE sky130_fd_sc_hd__[control_cell cycle_flop]"
     lappend lines "" "* column select and word line after the decode delay"
     lappend lines [gate XCOL [control_cell column_buffer] ACTIVE COLEN]

@@ -71,21 +71,23 @@ namespace eval maatilekit::tiler {
             {XPCG or2_1           {A ACTIVE B PDLY X PCGO}}
         }
         {
-            {XCE  and3b_1  {A_N ACTIVE B RST_B C CS X CE}}
-            {XCG  dlclkp_4 {CLK CLK GATE CE GCLK GCLK}}
-            {XRA0 dfxtp_2  {CLK GCLK D ADDR0 Q AQ0}}
-            {XRA1 dfxtp_2  {CLK GCLK D ADDR1 Q AQ1}}
-            {XRA2 dfxtp_2  {CLK GCLK D ADDR2 Q AQ2}}
-            {XRA3 dfxtp_2  {CLK GCLK D ADDR3 Q AQ3}}
-            {XRA4 dfxtp_2  {CLK GCLK D ADDR4 Q AQ4}}
+            {XCG  dlclkp_4 {CLK CLK GATE CS GCLK GCLK}}
+            {XHLD or2_1    {A ACTIVE B WLGO X HOLD}}
+            {XRA0 sdfxtp_2 {CLK GCLK D ADDR0 SCD AQ0 SCE HOLD Q AQ0}}
+            {XRA1 sdfxtp_2 {CLK GCLK D ADDR1 SCD AQ1 SCE HOLD Q AQ1}}
+            {XRA2 sdfxtp_2 {CLK GCLK D ADDR2 SCD AQ2 SCE HOLD Q AQ2}}
+            {XRA3 sdfxtp_2 {CLK GCLK D ADDR3 SCD AQ3 SCE HOLD Q AQ3}}
         }
         {
-            {XRA5 dfxtp_2  {CLK GCLK D ADDR5 Q AQ5}}
-            {XRD0 dfxtp_1  {CLK GCLK D DIN0 Q DQ0}}
-            {XRD1 dfxtp_1  {CLK GCLK D DIN1 Q DQ1}}
-            {XRD2 dfxtp_1  {CLK GCLK D DIN2 Q DQ2}}
-            {XRD3 dfxtp_1  {CLK GCLK D DIN3 Q DQ3}}
-            {XRWE dfxtp_1  {CLK GCLK D WE Q WEQ}}
+            {XRA4 sdfxtp_2 {CLK GCLK D ADDR4 SCD AQ4 SCE HOLD Q AQ4}}
+            {XRA5 sdfxtp_2 {CLK GCLK D ADDR5 SCD AQ5 SCE HOLD Q AQ5}}
+            {XRD0 sdfxtp_1 {CLK GCLK D DIN0 SCD DQ0 SCE HOLD Q DQ0}}
+            {XRD1 sdfxtp_1 {CLK GCLK D DIN1 SCD DQ1 SCE HOLD Q DQ1}}
+            {XRD2 sdfxtp_1 {CLK GCLK D DIN2 SCD DQ2 SCE HOLD Q DQ2}}
+        }
+        {
+            {XRD3 sdfxtp_1 {CLK GCLK D DIN3 SCD DQ3 SCE HOLD Q DQ3}}
+            {XRWE sdfxtp_1 {CLK GCLK D WE SCD WEQ SCE HOLD Q WEQ}}
         }
     }
 

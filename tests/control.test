@@ -49,7 +49,9 @@ set timing [dict create \
 # A busy cycle is a write whose CLK is high for a short first pulse, then
 # changes its address and data to the entry's last two fields and pulses
 # CLK twice more with CS high: once while ACTIVE is high and once in the
-# reset tail, before RST_B is back. Neither of those edges may be served.
+# reset tail, before RST_B is back. Neither of those edges may start a
+# cycle. The first must load nothing, because the registers hold while
+# the cycle runs, and the second loads the registers but starts nothing.
 # busy holds the first pulse's width, the two later edges after the first
 # and the later pulses' width.
 
@@ -302,10 +304,19 @@ proc cycle_lines {cycle kind} {
     }
 
     # registers at the core
-    set window "from=[ns $settled] to=[ns $end]"
-    foreach register {aq0 aq1 aq2 aq3 aq4 aq5 dq0 dq1 dq2 dq3 weq} {
-        lappend lines {*}[measure ${register}_min$cycle 0 "min v(xdut.$register) $window"] \
-                      {*}[measure ${register}_max$cycle supply "max v(xdut.$register) $window"]
+    # A busy cycle's registers are watched up to its edge in the reset tail,
+    # and from settle after that edge again under the suffix t.
+    set windows [list $cycle [list $settled $end]]
+    if {$kind eq "busy"} {
+        set tail [expr {$clock + [lindex [timing_of busy] 2]}]
+        set windows [list $cycle [list $settled $tail] ${cycle}t [list [expr {$tail + [timing_of settle]}] $end]]
+    }
+    foreach {suffix span} $windows {
+        set window "from=[ns [lindex $span 0]] to=[ns [lindex $span 1]]"
+        foreach register {aq0 aq1 aq2 aq3 aq4 aq5 dq0 dq1 dq2 dq3 weq} {
+            lappend lines {*}[measure ${register}_min$suffix 0 "min v(xdut.$register) $window"] \
+                          {*}[measure ${register}_max$suffix supply "max v(xdut.$register) $window"]
+        }
     }
     lappend lines ""
 
@@ -489,8 +500,9 @@ set both_edges [list \
         "XFDI FD0 VGND VGND VPWR VPWR FALL_B sky130_fd_sc_hd__inv_1"
         "XCYO ACTIVE1 ACTIVE2 VGND VGND VPWR VPWR ACTIVE sky130_fd_sc_hd__or2_2"} \n]]
 
-# clock gate enabled by CS alone, as if no cycle were running
-set select_only [list $gate_line [string map [list " CLK $gate_enable " " CLK CS "] $gate_line]]
+# input registers whose scan enable is tied low, so that they never hold;
+# the change meets every register line
+set unheld [list " HOLD VGND VGND VPWR VPWR " " VGND VGND VGND VPWR VPWR "]
 
 # clock gate as a plain AND of CLK and its enable
 set anded [list $gate_line [string map {dlclkp_4 and2_4} $gate_line]]
@@ -499,7 +511,7 @@ set anded [list $gate_line [string map {dlclkp_4 and2_4} $gate_line]]
 set transparent [list]
 for {set index 0} {$index < 6} {incr index} {
     lappend transparent \
-        "XRA$index GCLK ADDR$index VGND VGND VPWR VPWR AQ$index sky130_fd_sc_hd__dfxtp_2" \
+        "XRA$index GCLK ADDR$index AQ$index HOLD VGND VGND VPWR VPWR AQ$index sky130_fd_sc_hd__sdfxtp_2" \
         "XRA$index ADDR$index GCLK VGND VGND VPWR VPWR AQ$index sky130_fd_sc_hd__dlxtp_1"
 }
 
@@ -522,7 +534,7 @@ set runs [dict create \
                     {{write 21 0x5} {wander 21 0x3} {release 21 0x3}}] \
     transparent [list [macro transparent $clean_core {*}$transparent] {{late 42 21}}] \
     both_edges  [list [macro both_edges $clean_core {*}$both_edges] {{write 21 0x5}}] \
-    select_only [list [macro select_only $clean_core {*}$select_only] {{busy 42 0x3 21 0xC}}] \
+    unheld      [list [macro unheld $clean_core {*}$unheld] {{busy 42 0x3 21 0xC}}] \
     lift_above  [list [macro lift_above $clean_core {*}[lifted 0.105]] {{deselected 42 0xA}}] \
     lift_below  [list [macro lift_below $clean_core {*}[lifted 0.095]] {{deselected 42 0xA}}]]
 
@@ -787,22 +799,29 @@ test control-capture-1 {an address changed 0.3 ns after a served edge does not r
 
 # The edges inside a running cycle and in its reset tail come 1.0 ns and
 # 2.4 ns after the served one, with CS high and address 21 and data 1100
-# applied. Served, they would load those into the registers.
-test control-busy-1 {edges while a cycle runs and before it has reset start nothing and load nothing} -body {
-    concat [single clean 7 {gclk active wlen wden}] [quiet clean 7 {sae}] \
-        [registers clean 7 42 0x3 1] [holds clean 7 0x5]
+# applied. Each gives a GCLK pulse, because CS alone enables the gate.
+# The first finds the registers holding and loads nothing. The second
+# finds the cycle flop in reset, so it loads the registers and starts no
+# cycle.
+test control-busy-1 {edges while a cycle runs and before it has reset start nothing, and the first loads nothing} -body {
+    puts [format "clean cycle 7: ACTIVE %.4f+%.4f ns, GCLK pulses counted %d" \
+        [figure clean active_rise7] [figure clean active_width7] [count clean gclk_pulses7]]
+    concat [single clean 7 {active wlen wden}] [quiet clean 7 {sae}] \
+        [expr {[figure clean active_rise7] + [figure clean active_width7] < [lindex [timing_of busy] 2]
+               ? {} : {{ACTIVE is still high at the edge in the reset tail}}}] \
+        [registers clean 7 42 0x3 1] [registers clean 7t 21 0xC 1] [holds clean 7 0x5]
 } -result {}
 
 # ------------------------------------------------------------------------------
 # Faulty controls
 # ------------------------------------------------------------------------------
 
-# With the enable on CS alone, both later edges of the busy cycle are
-# served: GCLK pulses three times and the registers load word 21's address.
-test control-fault-6 {a clock gate enabled by CS alone serves the edges of a running cycle} -body {
-    list [expr {[count select_only gclk_pulses1] > 1}] \
-        [expr {[llength [registers select_only 1 42 0x3 1]] > 0}]
-} -result {1 1}
+# With registers that never hold, the edge inside the running cycle loads
+# word 21's address and 1100 while the word line of word 42 is up.
+test control-fault-6 {input registers that never hold load the edge of a running cycle} -body {
+    list [expr {[count unheld gclk_pulses1] > 1}] \
+        [expr {[llength [registers unheld 1 42 0x3 1]] > 0}] [single unheld 1 {active}]
+} -result {1 1 {}}
 
 # The ungated control serves the deselected edge of cycle 2 as a write of
 # 42 and the wander edge of cycle 3 as a write of 21 with 0011, so every
@@ -937,7 +956,8 @@ test control-input-2 {a macro whose stand-in core is missing fails the run} -bod
 
 test control-input-3 {a macro without the net AQ0 fails the run} -body {
     set deck [control_deck [macro unnamed_register $clean_core \
-        "VPWR AQ0 sky130_fd_sc_hd__dfxtp_2" "VPWR ADDRQ0 sky130_fd_sc_hd__dfxtp_2" \
+        "ADDR0 AQ0 HOLD VGND VGND VPWR VPWR AQ0 sky130_fd_sc_hd__sdfxtp_2" \
+        "ADDR0 ADDRQ0 HOLD VGND VGND VPWR VPWR ADDRQ0 sky130_fd_sc_hd__sdfxtp_2" \
         "XCORE AQ0 " "XCORE ADDRQ0 "] {{write 21 0x5}}]
     lassign [failing unnamed_register $deck] status message log
     list $status [string match "ngspice * in *unnamed_register*" $message] \
