@@ -58,6 +58,7 @@ benches:
 	tclsh benches/decode_deck.tcl
 	tclsh benches/access_deck.tcl
 	tclsh benches/pattern_deck.tcl
+	tclsh benches/recovery_deck.tcl
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

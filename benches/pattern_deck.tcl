@@ -21,7 +21,7 @@ set output  [file join $folder pattern.sp]
 # margin, rounded up to 0.1 ns. The deck picks its corner by the supply,
 # which differs at every corner.
 
-set shortest [dict create ss 8.450 tt 5.616 ff 3.950]
+set shortest [dict create ss 7.081 tt 4.675 ff 3.275]
 set supplies [dict create ss 1.62 tt 1.80 ff 1.98]
 set margin   0.05
 
@@ -96,8 +96,9 @@ set corners {0 3 60 63}
 # Arguments
 # ------------------------------------------------------------------------------
 # A test may write the deck elsewhere. The cycle search gives one period
-# for every corner, and may move CS earlier. Probes add the clock gate's
-# enable return, read on a net inside the macro, for runs outside sign-off.
+# for every corner, and may move CS earlier. Probes add the return of the
+# cycle flop's reset, read on a net inside the macro, for runs outside
+# sign-off.
 
 set period ""
 set probes 0
@@ -199,7 +200,8 @@ if {$period ne ""} {
                   ".param period = [format %.3fn $period]" ""
 } else {
     lappend lines "* The supply names the corner. Each corner runs at its shortest passing" \
-                  "* cycle plus [format %.0f [expr {100 * $margin}]] %, rounded up to 0.1 ns." ""
+                  "* cycle plus [format %.0f [expr {100 * $margin}]] %, rounded up to 0.1 ns. A row may give the" \
+                  "* period itself, as those at ss and -40 C do." ""
     foreach corner {ss tt ff} {
         lappend lines [format "* %s  %.2f V  shortest %.3f ns  bench %.1f ns" $corner \
             [dict get $supplies $corner] [dict get $shortest $corner] [bench_period $corner]]
@@ -225,10 +227,10 @@ lappend lines {*}[maatilekit::spice::macro_instance $bits $load] ""
 # ------------------------------------------------------------------------------
 # Start
 # ------------------------------------------------------------------------------
-# The deck sets no initial condition and reads no net inside the macro,
-# because only the ports keep their names when a planted fault changes the
-# layout. Every word that is read is written first, and DOUT is not judged
-# before the first read.
+# The deck sets no initial condition and reads no net inside the macro but
+# GCLK, because only the ports and the nets labelled in the top cell keep
+# their names when a planted fault changes the layout. Every word that is
+# read is written first, and DOUT is not judged before the first read.
 
 lappend lines $rule "* Start" $rule
 lappend lines "* The macro starts from its operating point, and the first edge comes one" \
@@ -249,9 +251,12 @@ lappend lines "let supply          = v(vpwr)\[0\]" \
               "let bits_checked    = 0" \
               "let deselect_errors = 0" \
               "let untimed         = 0" \
-              "let t_read_ns       = -1e6" ""
+              "let t_read_ns       = -1e6" \
+              "let ungated         = 0" \
+              "let t_gclk_ns       = -1e6" \
+              "let t_gclk_least_ns = 1e6" ""
 if {$probes} {
-    lappend lines "let t_enable_ns     = -1e6" ""
+    lappend lines "let t_reset_ns      = -1e6" ""
 }
 
 # ------------------------------------------------------------------------------
@@ -349,39 +354,76 @@ foreach entry $cycles {
 }
 
 # ------------------------------------------------------------------------------
-# Return of the clock gate's enable
+# Gated clock
 # ------------------------------------------------------------------------------
-# In each served cycle CE falls once ACTIVE is up and rises again when
-# RST_B returns. The latest rise after its edge, over the served cycles,
-# is the first point at which the next edge can be taken. A cycle counts
-# only where CE stands low inside it and high at the next edge, so that no
-# crossing is looked for that is not there. The deselected edge and the
-# cycles on either side of it, where CS moves CE, and the last cycle, whose
-# enable may return after the run, are left out. These lines come only with
-# the probes.
+# GCLK is labelled in the macro's top cell, so it keeps its name under a
+# planted layout fault. Every edge with CS high must give one GCLK pulse,
+# timed at half supply from its CLK edge, and the deselected edge none,
+# which counts as a deselect error. A late clock gate enable shows as a
+# GCLK delay that differs from edge to edge.
+
+lappend lines $rule "* Gated clock" $rule
+set number 0
+set gated [list]
+foreach entry $cycles {
+    incr number
+    set next   [expr {$number + 1}]
+    set window "from=\$&clock$number to=\$&clock$next"
+    if {[lindex $entry 0] eq "deselect"} {
+        lappend lines "let gclk_peak$number = supply" \
+                      "meas tran gclk_peak$number max v(xdut.gclk) $window" \
+                      "if gclk_peak$number gt level_low" \
+                      "  let deselect_errors = deselect_errors + 1" \
+                      "end"
+        continue
+    }
+    lappend gated $number
+    lappend lines "let gclk_peak$number = 0" \
+                  "let t_gclk${number}_ns = -1e6" \
+                  "meas tran gclk_peak$number max v(xdut.gclk) $window" \
+                  "if gclk_peak$number gt level_high" \
+                  "  meas tran gclk_edge$number when v(xdut.gclk)=\$&level_half rise=1 td=\$&clock$number" \
+                  "  let t_gclk${number}_ns = 1e9*(gclk_edge$number - clock$number)" \
+                  "  if t_gclk${number}_ns gt t_gclk_ns" "    let t_gclk_ns = t_gclk${number}_ns" "  end" \
+                  "  if t_gclk${number}_ns lt t_gclk_least_ns" "    let t_gclk_least_ns = t_gclk${number}_ns" "  end" \
+                  "else" \
+                  "  let ungated = ungated + 1" \
+                  "end"
+}
+lappend lines "let gclk_spread_ns = t_gclk_ns - t_gclk_least_ns" ""
+
+# ------------------------------------------------------------------------------
+# Return of the cycle flop's reset
+# ------------------------------------------------------------------------------
+# In each served cycle RST_B falls when the reset chain ends the cycle and
+# rises again when the chain has cleared. The latest return after its
+# edge, over the served cycles, with the cycle flop's recovery, sets the
+# first point at which the next edge can start a cycle. A cycle counts only
+# where RST_B stands low inside it and high at the next edge, so that no
+# crossing is looked for that is not there. The deselected edge, which
+# starts no cycle, and the last cycle, whose reset may return after the
+# run, are left out. These lines come only with the probes.
 
 set number 0
 if {$probes} {
-    lappend lines $rule "* Return of the clock gate's enable" $rule
+    lappend lines $rule "* Return of the cycle flop's reset" $rule
     lappend lines "let unreturned = 0"
 }
 foreach entry $cycles {
     incr number
-    if {!$probes || $number == [llength $cycles] || [lindex $entry 0] eq "deselect"
-        || [lindex $cycles $number 0] eq "deselect"
-        || ($number > 1 && [lindex $cycles $number-2 0] eq "deselect")} {
+    if {!$probes || $number == [llength $cycles] || [lindex $entry 0] eq "deselect"} {
         continue
     }
     set next [expr {$number + 1}]
-    lappend lines "let enable_low$number = supply" \
-                  "let enable_end$number = 0" \
-                  "meas tran enable_low$number min v(xdut.ce) from=\$&clock$number to=\$&clock$next" \
-                  "meas tran enable_end$number find v(xdut.ce) at=\$&clock$next" \
-                  "if enable_low$number lt level_low and enable_end$number gt level_high" \
-                  "  meas tran enable_fall$number when v(xdut.ce)=\$&level_half fall=1 td=\$&clock$number" \
-                  "  meas tran enable_rise$number when v(xdut.ce)=\$&level_half rise=1 td=\$&enable_fall$number" \
-                  "  let enable = 1e9*(enable_rise$number - clock$number)" \
-                  "  if enable gt t_enable_ns" "    let t_enable_ns = enable" "  end" \
+    lappend lines "let reset_low$number = supply" \
+                  "let reset_end$number = 0" \
+                  "meas tran reset_low$number min v(xdut.rst_b) from=\$&clock$number to=\$&clock$next" \
+                  "meas tran reset_end$number find v(xdut.rst_b) at=\$&clock$next" \
+                  "if reset_low$number lt level_low and reset_end$number gt level_high" \
+                  "  meas tran reset_fall$number when v(xdut.rst_b)=\$&level_half fall=1 td=\$&clock$number" \
+                  "  meas tran reset_rise$number when v(xdut.rst_b)=\$&level_half rise=1 td=\$&reset_fall$number" \
+                  "  let reset = 1e9*(reset_rise$number - clock$number)" \
+                  "  if reset gt t_reset_ns" "    let t_reset_ns = reset" "  end" \
                   "else" \
                   "  let unreturned = unreturned + 1" \
                   "end"
@@ -400,12 +442,21 @@ lappend lines "print errors bits_checked deselect_errors t_cycle_ns" \
               "  print t_read_ns" \
               "else" \
               "  echo \"slowest read: \$&untimed of [expr {([llength $reads] - 1) * $bits}] DOUT edges were not found in their cycles\"" \
+              "end" \
+              "if ungated eq 0" \
+              "  print t_gclk_ns gclk_spread_ns"
+for {set index 0} {$index < [llength $gated]} {incr index 8} {
+    set group [lrange $gated $index [expr {$index + 7}]]
+    lappend lines "  print [join [lmap number $group {string cat t_gclk $number _ns}] { }]"
+}
+lappend lines "else" \
+              "  echo \"gated clock: \$&ungated of [llength $gated] edges with CS high gave no GCLK pulse\"" \
               "end"
 if {$probes} {
     lappend lines "if unreturned eq 0" \
-                  "  print t_enable_ns" \
+                  "  print t_reset_ns" \
                   "else" \
-                  "  echo \"enable return: CE did not fall and return in \$&unreturned cycles\"" \
+                  "  echo \"reset return: RST_B did not fall and return in \$&unreturned cycles\"" \
                   "end"
 }
 lappend lines ".endc" "" ".end"

@@ -96,6 +96,10 @@ namespace eval maatilekit::tiler {
     variable control_ports {CLK CS WE ADDR0 ADDR1 ADDR2 ADDR3 ADDR4 ADDR5
                             DIN0 DIN1 DIN2 DIN3 DOUT0 DOUT1 DOUT2 DOUT3}
 
+    # Inner nets labelled in the top cell, because only those keep their
+    # names in a bench run on a layout with a planted fault.
+    variable control_labels {GCLK}
+
     # Core ports and the control nets that drive or read them.
     variable core_nets {
         ADDR0 AQ0  ADDR1 AQ1  ADDR2 AQ2  ADDR3 AQ3  ADDR4 AQ4  ADDR5 AQ5
@@ -535,6 +539,7 @@ proc maatilekit::tiler::assign_tracks {spans} {
 proc maatilekit::tiler::macro {core} {
     variable control_rows
     variable control_ports
+    variable control_labels
     variable core_nets
     namespace upvar ::maatilekit::rows via2_half via2_half
 
@@ -848,6 +853,11 @@ proc maatilekit::tiler::macro {core} {
         set channel [lindex [dict get $points $net] 0 0]
         set y_track [up [track_at $channel $net]]
         pin $net metal3 0 [expr {$y_track - $half}] 0.4 [expr {$y_track + $half}]
+    }
+    foreach net $control_labels {
+        lassign [lindex [dict get $points $net] 0] channel x
+        set y_track [up [track_at $channel $net]]
+        tag $net metal3 [expr {$x - 0.1}] [expr {$y_track - $half}] [expr {$x + 0.1}] [expr {$y_track + $half}]
     }
     pin VGND metal2 [expr {$gnd_strap - 0.13}] $y_low [expr {$gnd_strap + 0.13}] [expr {$y_low + 0.5}]
     pin VPWR metal2 [expr {$pwr_strap - 0.13}] $y_low [expr {$pwr_strap + 0.13}] [expr {$y_low + 0.5}]

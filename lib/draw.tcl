@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 namespace eval maatilekit::draw {
-    namespace export snap rect square pin pin_at new_cell boundary place write
+    namespace export snap rect square pin pin_at tag new_cell boundary place write
 
     # manufacturing grid, um
     variable grid 0.005
@@ -67,6 +67,12 @@ proc maatilekit::draw::pin {name layer x1 y1 x2 y2} {
     area $x1 $y1 $x2 $y2
     label $name c $layer
     port make
+}
+
+# A label that names an inner net, with no port.
+proc maatilekit::draw::tag {name layer x1 y1 x2 y2} {
+    area $x1 $y1 $x2 $y2
+    label $name c $layer
 }
 
 # A port on a square of side 2 half, centred on x and y.

@@ -32,9 +32,11 @@ namespace eval maatilekit::access_stages {
     # core's predecodes PA1 and PB1.
     variable levels {
         CS          1
-        CE          1
         WE          0
         WEQ         0
+        HOLD        0
+        AQ          0
+        DQ          0
         RST_B       1
         DEC         0
         PDLY        0
@@ -419,10 +421,11 @@ proc maatilekit::access_stages::deck {macro stage point} {
         lappend deck ".ic [join $initial { }]"
     }
 
-    # The operating point is seeded with ACTIVE low. With the clock gate's
-    # enable gate XCE on ACTIVE, KLU's gmin stepping fails without the seed
-    # and only source stepping converges.
-    lappend deck ".nodeset v(ACTIVE)=0"
+    # The operating point is seeded with ACTIVE low and found by source
+    # stepping alone. Gmin stepping failed on the clock stage, whose twelve
+    # flops have every input tied, before source stepping converged, and
+    # on the earlier control's enable gate without the seed.
+    lappend deck ".nodeset v(ACTIVE)=0" ".option gminsteps=0"
 
     # measures from 50 % to 50 %
     set td [format %.3fn [expr {[setting start] - 0.5}]]

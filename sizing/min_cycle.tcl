@@ -50,12 +50,12 @@ proc maatilekit::cycle_search::bisect {trial low high steps} {
     set passed [{*}$trial $high]
     lappend trials [list $high $passed]
     if {!$passed} {
-        error "the pattern fails at the upper bound of $high ns"
+        error "the trial fails at the upper bound of $high ns"
     }
     set passed [{*}$trial $low]
     lappend trials [list $low $passed]
     if {$passed} {
-        error "the pattern passes at the lower bound of $low ns"
+        error "the trial passes at the lower bound of $low ns"
     }
     for {set step 0} {$step < $steps} {incr step} {
         set middle [expr {($low + $high) / 2.0}]

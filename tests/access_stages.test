@@ -155,7 +155,7 @@ proc lines_matching {text pattern} {
 }
 
 test access_stages-deck-1 {GCLK carries the clock pins of the 12 flops} -body {
-    lines_matching [stage_deck clock] {^X\S+ GCLK .*sky130_fd_sc_hd__df\S+$}
+    lines_matching [stage_deck clock] {^X\S+ GCLK .*sky130_fd_sc_hd__s?df\S+$}
 } -result 12
 
 test access_stages-deck-2 {SAE carries the four senseamps, and each output its latch gate} -body {

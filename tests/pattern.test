@@ -147,14 +147,17 @@ test pattern-period-1 {each supply selects its own corner's cycle, the margin ab
 # ------------------------------------------------------------------------------
 # Stand-in macro
 # ------------------------------------------------------------------------------
-# The stand-in has the macro's ports and its net CE alone, and draws each
-# DOUT bit with an ideal source from the expected reads, starting at the
-# complement of the first read. CE falls 0.5 ns after each served edge and
-# returns 3.0 ns after it, and around the deselected edge it follows CS.
-# Changes move one read's edge or level, add a dip in a cycle or move CE's
-# return: {read cycle bit access level}, {dip cycle bit level} and {enable
-# cycle return}, with times in ns after the cycle's edge and levels as
-# fractions of the supply. A return past the next edge leaves CE low there.
+# The stand-in has the macro's ports and its nets GCLK and RST_B alone, and
+# draws each DOUT bit with an ideal source from the expected reads, starting
+# at the complement of the first read. GCLK rises 0.3 ns after each edge
+# with CS high and falls 0.3 ns after CLK does, and stays low at the
+# deselected edge. RST_B falls 1.5 ns after each served edge and returns
+# 3.0 ns after it. Changes move one read's edge or level, add a dip in a
+# cycle, move or drop a GCLK pulse, lift GCLK at an edge, or move RST_B's
+# return: {read cycle bit access level}, {dip cycle bit level}, {gclk cycle
+# delay}, {gclk cycle none}, {lift cycle level} and {reset cycle return},
+# with times in ns after the cycle's edge and levels as fractions of the
+# supply. A return past the next edge leaves RST_B low there.
 
 proc standin {name args} {
     set result [plan $::cycles]
@@ -163,7 +166,9 @@ proc standin {name args} {
     set access [dict create]
     set levels [dict create]
     set dips   [dict create]
-    set enable [dict create]
+    set reset  [dict create]
+    set gated  [dict create]
+    set lifts  [dict create]
     foreach change $args {
         switch -- [lindex $change 0] {
             read {
@@ -177,9 +182,17 @@ proc standin {name args} {
                 lassign $change kind cycle bit level
                 dict set dips $cycle,$bit $level
             }
-            enable {
+            reset {
                 lassign $change kind cycle delay
-                dict set enable $cycle $delay
+                dict set reset $cycle $delay
+            }
+            gclk {
+                lassign $change kind cycle delay
+                dict set gated $cycle $delay
+            }
+            lift {
+                lassign $change kind cycle level
+                dict set lifts $cycle $level
             }
             default { error "unknown change $change" }
         }
@@ -190,25 +203,39 @@ proc standin {name args} {
         DIN0 DIN1 DIN2 DIN3 DOUT0 DOUT1 DOUT2 DOUT3 VPWR VGND"
 
     set points [list 0 vdd]
+    set clocks [list 0 0]
     set deselected [lsearch -index 0 $::cycles deselect]
     for {set cycle 1} {$cycle <= 32} {incr cycle} {
         set clock [expr {1.0 + $cycle * $period}]
+        set fall  [expr {$clock + $period / 2.0 + 0.3}]
         if {$cycle == $deselected + 1} {
-            lappend points [format %.3fn [expr {$clock - 0.35}]] vdd [format %.3fn [expr {$clock - 0.25}]] 0 \
-                           [format %.3fn [expr {$clock + $period - 0.35}]] 0 \
-                           [format %.3fn [expr {$clock + $period - 0.25}]] vdd
+            if {[dict exists $lifts $cycle]} {
+                set level [dict get $lifts $cycle]
+                lappend clocks [format %.3fn [expr {$clock + 0.25}]] 0 [format %.3fn [expr {$clock + 0.35}]] $level*vdd \
+                               [format %.3fn [expr {$fall - 0.05}]] $level*vdd [format %.3fn [expr {$fall + 0.05}]] 0
+            }
             continue
         }
-        set delay 3.0
-        if {[dict exists $enable $cycle]} {
-            set delay [dict get $enable $cycle]
+        set delay 0.3
+        if {[dict exists $gated $cycle]} {
+            set delay [dict get $gated $cycle]
         }
-        lappend points [format %.3fn [expr {$clock + 0.45}]] vdd [format %.3fn [expr {$clock + 0.55}]] 0 \
+        if {$delay ne "none"} {
+            lappend clocks [format %.3fn [expr {$clock + $delay - 0.05}]] 0 [format %.3fn [expr {$clock + $delay + 0.05}]] vdd \
+                           [format %.3fn [expr {$fall - 0.05}]] vdd [format %.3fn [expr {$fall + 0.05}]] 0
+        }
+        set delay 3.0
+        if {[dict exists $reset $cycle]} {
+            set delay [dict get $reset $cycle]
+        }
+        lappend points [format %.3fn [expr {$clock + 1.45}]] vdd [format %.3fn [expr {$clock + 1.55}]] 0 \
                        [format %.3fn [expr {$clock + $delay - 0.05}]] 0 \
                        [format %.3fn [expr {$clock + $delay + 0.05}]] vdd
     }
     set values [lmap {time value} $points {string cat $time " {" $value "}"}]
-    lappend lines "VCE CE VGND PWL([join $values { }])"
+    lappend lines "VRST_B RST_B VGND PWL([join $values { }])"
+    set values [lmap {time value} $clocks {string cat $time " {" $value "}"}]
+    lappend lines "VGCLK GCLK VGND PWL([join $values { }])"
 
     for {set bit 0} {$bit < 4} {incr bit} {
         set level  [expr {([lindex $reads 0 2] >> $bit) & 1 ? 0.0 : 1.0}]
@@ -290,9 +317,14 @@ set standins [dict create \
     slow_early   [standin slow_early {read 9 2 3.1} {read 32 1 2.9}] \
     slow_late    [standin slow_late {read 9 2 2.9} {read 32 1 3.1}] \
     first_slow   [standin first_slow {read 8 2 4.0}] \
-    enable_early [standin enable_early {enable 2 3.6} {enable 30 3.4}] \
-    enable_late  [standin enable_late {enable 2 3.4} {enable 30 3.6}] \
-    enable_lost  [standin enable_lost {enable 12 5.3}]]
+    reset_early  [standin reset_early {reset 2 3.6} {reset 30 3.4}] \
+    reset_late   [standin reset_late {reset 2 3.4} {reset 30 3.6}] \
+    reset_lost   [standin reset_lost {reset 12 5.3}] \
+    gclk_early   [standin gclk_early {gclk 2 0.34} {gclk 30 0.32} {gclk 5 0.27}] \
+    gclk_late    [standin gclk_late {gclk 2 0.32} {gclk 30 0.34} {gclk 29 0.27}] \
+    gclk_lost    [standin gclk_lost {gclk 12 none}] \
+    lift_above   [standin lift_above {lift 16 0.11}] \
+    lift_below   [standin lift_below {lift 16 0.09}]]
 
 # The deck without probes runs on a stand-in that has the ports alone.
 set ports_only [file join $folder ports_only.spice]
@@ -300,7 +332,7 @@ set handle [open [dict get $standins clean] r]
 set text [read $handle]
 close $handle
 set handle [open $ports_only w]
-puts $handle [regsub -line {^VCE .*$} $text "* no CE"]
+puts $handle [regsub -line {^VRST_B .*$} $text "* no RST_B"]
 close $handle
 
 set list [list]
@@ -321,10 +353,12 @@ proc counts {run} {
     return [lmap name {errors bits_checked deselect_errors} {format %.0f [figure $run $name]}]
 }
 
-test pattern-deck-1 {the clean stand-in passes with 64 bits and its cycle, read and enable times} -body {
+test pattern-deck-1 {the clean stand-in passes with 64 bits and its cycle, read, GCLK and reset times} -body {
     list {*}[counts clean] [format %.3f [figure clean t_cycle_ns]] [format %.3f [figure clean t_read_ns]] \
-        [format %.3f [figure clean t_enable_ns]]
-} -result {0 64 0 5.000 2.000 3.000}
+        [format %.3f [figure clean t_gclk_ns]] [format %.3f [figure clean gclk_spread_ns]] \
+        [format %.3f [figure clean t_gclk1_ns]] [format %.3f [figure clean t_gclk32_ns]] \
+        [dict exists [dict get $outputs clean] t_gclk16_ns] [format %.3f [figure clean t_reset_ns]]
+} -result {0 64 0 5.000 2.000 0.300 0.000 0.300 0.300 0 3.000}
 
 test pattern-deck-2 {a one read to 89 % of the supply is wrong} -body {
     counts low_below
@@ -366,33 +400,50 @@ test pattern-deck-11 {the slowest read is found in the last read} -body {
     format %.3f [figure slow_late t_read_ns]
 } -result 3.100
 
-test pattern-deck-16 {the deck without probes reads the ports alone and prints no enable time} -body {
+test pattern-deck-16 {the deck without probes reads the ports and GCLK alone and prints no reset time} -body {
     list {*}[counts ports_only] [format %.3f [figure ports_only t_read_ns]] \
-        [dict exists [dict get $outputs ports_only] t_enable_ns]
-} -result {0 64 0 2.000 0}
+        [format %.3f [figure ports_only t_gclk_ns]] [dict exists [dict get $outputs ports_only] t_reset_ns]
+} -result {0 64 0 2.000 0.300 0}
 
 test pattern-deck-17 {the first read, whose DOUT starts undefined, is not timed} -body {
     list {*}[counts first_slow] [format %.3f [figure first_slow t_read_ns]]
 } -result {0 64 0 2.000}
 
-test pattern-deck-18 {the deck sets no initial condition and reads no net inside the macro} -body {
+test pattern-deck-18 {the deck sets no initial condition and reads no net inside the macro but GCLK} -body {
     set handle [open [file join $benches pattern.sp] r]
     set text [read $handle]
     close $handle
-    list [regexp -line {^\.ic} $text] [regexp {xdut\.} $text]
-} -result {0 0}
+    list [regexp -line {^\.ic} $text] [lsort -unique [regexp -all -inline {xdut\.[a-z0-9_.]+} $text]]
+} -result {0 xdut.gclk}
 
-test pattern-deck-13 {the latest enable return is found in an early cycle} -body {
-    format %.3f [figure enable_early t_enable_ns]
+test pattern-deck-13 {the latest reset return is found in an early cycle} -body {
+    format %.3f [figure reset_early t_reset_ns]
 } -result 3.600
 
-test pattern-deck-14 {the latest enable return is found in a late cycle} -body {
-    format %.3f [figure enable_late t_enable_ns]
+test pattern-deck-14 {the latest reset return is found in a late cycle} -body {
+    format %.3f [figure reset_late t_reset_ns]
 } -result 3.600
 
-test pattern-deck-15 {an enable that returns after the next edge prints no enable time} -body {
-    dict exists [dict get $outputs enable_lost] t_enable_ns
+test pattern-deck-15 {a reset that returns after the next edge prints no reset time} -body {
+    dict exists [dict get $outputs reset_lost] t_reset_ns
 } -result 0
+
+# The greatest and least GCLK delays lie in early cycles in one run and
+# in late cycles in the other.
+test pattern-deck-19 {the greatest and least GCLK delays are found in early and in late cycles} -body {
+    lmap run {gclk_early gclk_late} {
+        list [format %.3f [figure $run t_gclk_ns]] [format %.3f [figure $run gclk_spread_ns]] {*}[counts $run]
+    }
+} -result {{0.340 0.070 0 64 0} {0.340 0.070 0 64 0}}
+
+test pattern-deck-20 {an edge with CS high and no GCLK pulse prints no GCLK figure} -body {
+    list {*}[counts gclk_lost] [dict exists [dict get $outputs gclk_lost] t_gclk_ns] \
+        [dict exists [dict get $outputs gclk_lost] gclk_spread_ns] [dict exists [dict get $outputs gclk_lost] t_gclk11_ns]
+} -result {0 64 0 0 0 0}
+
+test pattern-deck-21 {GCLK lifted to 11 % at the deselected edge is a deselect error and to 9 % is none} -body {
+    list [counts lift_above] [counts lift_below]
+} -result {{0 64 1} {0 64 0}}
 
 test pattern-deck-12 {a macro without DOUT drivers fails the run or every bit} -body {
     set macro [file join $folder bare.spice]
@@ -423,11 +474,11 @@ test pattern-search-1 {the search closes on the boundary from above} -body {
 
 test pattern-search-2 {a failing upper bound is refused} -body {
     maatilekit::cycle_search::bisect boundary_trial 4.0 6.2 4
-} -returnCodes error -result {the pattern fails at the upper bound of 6.2 ns}
+} -returnCodes error -result {the trial fails at the upper bound of 6.2 ns}
 
 test pattern-search-3 {a passing lower bound is refused} -body {
     maatilekit::cycle_search::bisect boundary_trial 6.4 9.0 4
-} -returnCodes error -result {the pattern passes at the lower bound of 6.4 ns}
+} -returnCodes error -result {the trial passes at the lower bound of 6.4 ns}
 
 test pattern-search-4 {bounds in the wrong order are refused} -body {
     maatilekit::cycle_search::bisect boundary_trial 9.0 4.0 4
