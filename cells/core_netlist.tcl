@@ -211,7 +211,7 @@ set control {
     clock_gate      dlclkp_4
     address_flop    sdfxtp_2
     data_flop       sdfxtp_1
-    hold_gate       or2_1
+    hold_gate       or2_4
     cycle_flop      dfrtp_2
     decode_chain    {buf_1}
     reset_chain     {clkdlybuf4s50_1 clkdlybuf4s50_1 clkdlybuf4s50_1}

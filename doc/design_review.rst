@@ -21,7 +21,11 @@ plan (the input registers are clocked by the gated clock and CS is not
 registered), made with ngspice probes of the macro schematic. M8 to M11
 come from a second reading of the control as built, made the same way.
 M12, M13 and P3 were found in building the pattern bench and searching
-the shortest cycle on the extracted macro.
+the shortest cycle on the extracted macro. M-A is the finding of the
+review of the macro that joins M8, M9 and M12. M14 comes from building its
+fix, and the rows from M15 on from one reviewer's reading of the control
+that the fix gave, made with ngspice probes of the macro schematic and
+the stand-in core.
 
 .. list-table::
    :header-rows: 1
@@ -424,26 +428,25 @@ the shortest cycle on the extracted macro.
        0.105 ns, and the address register took an ADDR2 change made 0.2 ns
        after CLK. An edge 0.1 ps earlier was ignored cleanly.
      - medium
-     - Not fixed in this revision. The datasheet no longer presents early
-       edges as harmless and requires edges to keep the shortest cycle
-       time apart. The fix planned with the sleep circuit's wake-ready is
-       to change CE only while the gate's latch is shut, for example by
-       registering the idle term on the falling CLK edge.
-     - The pattern bench's cycle search measures the shortest cycle at
-       each corner (macro datasheet, section 6.2), and the bench runs 10 %
-       above it. control.test does not yet sweep an edge across the return
-       of RST_B, so the late service itself is not covered.
+     - Fixed with row M-A. The clock gate is enabled by CS alone, so the
+       return of RST_B no longer reaches it.
+     - Recovery bench and search at ff and -40 C on the extracted macro
+       (macro datasheet, section 6.3): with the earlier control GCLK came
+       up to 158 ps late near the boundary, and with this one it kept
+       within 0.3 ps over the search. Rows recovery_refused and
+       recovery_served in CI.
    * - M9
      - The enable gate lengthens the CS setup. At ss and -40 C on the
        schematic, CS to CE takes 0.159 ns, GCLK moved by 18 ps with CS
        rising 0.30 ns before CLK, and an edge with CS rising 0.20 ns before
        was not served. The access bench holds CS high throughout.
      - medium
-     - The datasheet states that the bench's 0.5 ns input timing does not
-       cover CS. CS setup must be characterised on the extracted macro,
-       with its limit where GCLK moves by 20 ps.
-     - Not built yet (``maatilekit:view:liberty``,
-       ``maatilekit:view:arcs``).
+     - Fixed with row M-A. CS drives the clock gate's GATE with no gate
+       before it. CS setup and hold are characterised on the extracted
+       macro, judged by an edge served or not served against the rule
+       rather than by a GCLK shift of 20 ps.
+     - Setup and hold searches and their boundary rows (macro datasheet,
+       section 7).
    * - M10
      - SAE fires 0.293 ns after the word line at ss and 125 C (extracted),
        so the split at SAE follows gate delays, not the cell's current. A
@@ -475,32 +478,72 @@ the shortest cycle on the extracted macro.
        supply 0.31 ns after CS and 0.19 ns before CLK, GCLK rose 0.36 ns
        after CLK, and the edge wrote word 44.
      - high
-     - Not fixed in this revision. An and3b_2 or and3b_4 in place of the
-       and3b_1 enable gate took 0.376 ns and 0.302 ns from CS to CE and
-       still let the edge through, because the gate's first stage sets
-       the delay. CS to CE and the clock gate's GATE setup of 0.326 ns
-       (kit Liberty, ss_n40C_1v60) call for about 0.64 ns. The datasheet
-       requires CS to change
-       at least 1.0 ns before CLK at ss and -40 C, where the pattern
-       passed. The enable is to be reworked when the sleep circuit's
-       wake-ready joins it (row M8).
-     - Cycle search at ss and -40 C outside CI (macro datasheet,
-       section 6.3). Not in CI, because the pattern rows run at each
-       corner's own temperature, ss at 125 C, where the edge is not
-       served.
+     - Fixed with row M-A. The enable gate is gone, and CS sets the
+       clock gate's enable directly.
+     - Row deselect_errors_cold in CI, with CS 0.5 ns before the
+       deselected write edge at ss and -40 C, and the CS setup search,
+       which gives 0.28 ns there (macro datasheet, sections 6.1 and 7).
    * - M13
      - The shortest cycle at ss is 9.359 ns at -40 C against 8.450 ns at
        125 C. The bench's 8.9 ns cycle at ss, set from the corner's own
        temperature, would fail at -40 C, and 10 % above 9.359 ns is
        10.3 ns, over the plan's 10 ns.
      - medium
-     - Not fixed in this revision. The datasheet gives 10.3 ns as the
-       cycle to use at ss. The reset chain's delay is to be made to track
-       the array, for example with the replica-bitline timer planned for
-       the next release.
-     - Cycle search at ss and -40 C outside CI (macro datasheet,
-       section 6.2). The row cycle_time holds the bench's 8.9 ns at ss
-       and 125 C only.
+     - Fixed with row M-A, without a change to the reset chain. The
+       shortest cycle at ss is now 7.969 ns at -40 C, and the cycle to use
+       at ss is 8.8 ns. The reset chain's delay still does not track the
+       array.
+     - Cycle searches at the four points outside CI (macro datasheet,
+       section 6.2), and the rows pattern_cold, pattern_checked_cold and
+       deselect_errors_cold at ss and -40 C at 8.8 ns in CI. The row
+       cycle_time still holds the bench's period at ss and 125 C only.
+   * - M-A
+     - The enable CE = CS AND NOT ACTIVE AND RST_B of the dlclkp_4 latch
+       changed while the latch was open, so a late CE moved GCLK. (a) At
+       ss, 1.62 V and -40 C, CS falling 0.5 ns before a write edge that
+       followed a selected write was served and wrote word 44. (b) At ff
+       and -40 C, an edge just after RST_B returned got GCLK late and
+       captured an ADDR2 change made after CLK. (c) At ss and -40 C with a
+       9.3 ns cycle, GCLK's delay from CLK grew from cycle to cycle until
+       an edge was dropped.
+     - high
+     - CS alone enables the clock gate, so no internal term reaches the
+       enable and GCLK follows CLK whenever CS is high. The input
+       registers are scan flops that reload their own output while HOLD =
+       ACTIVE OR WLGO is high, so an edge inside a cycle loads nothing.
+       The cycle flop ignores an edge while it is set or held in reset,
+       so an edge well before the reset's return starts nothing. The only race
+       left is the cycle flop's reset recovery against GCLK, which can
+       delay ACTIVE but never the capture of the inputs (row M14). This
+       differs from the plan's rule 1, which keeps an idle term in the
+       enable, ordered to change only while the latch is shut. Such a
+       term, sampled while CLK is high, would need CLK high until the
+       cycle has ended, so the duty cycle would no longer be free.
+     - (a) Row deselect_errors_cold (pattern bench at ss and -40 C, 8.8 ns,
+       CS 0.5 ns before the deselected write edge) and the CS setup
+       boundary rows, whose case 10 ps outside the setup serves a
+       deselected edge. (b) Rows recovery_refused and recovery_served at
+       ff and -40 C, and the recovery search on both controls (macro
+       datasheet, section 6.3). (c) Row gclk_spread_cold, which prints
+       GCLK's delay for every edge at ss and -40 C at 8.8 ns and holds its
+       spread to 20 ps, and gclk_spread at the other pattern points.
+   * - M14
+     - With the clock gate enabled by CS alone, the cycle flop takes an
+       edge whose GCLK comes up to 0.245 ns before RST_B crosses half
+       supply at ff and -40 C, and 0.39 ns at ss and -40 C in a probe run
+       with an 8.0 ns cycle. The plan's rule 3 asks that an edge before
+       the cycle has reset is not served.
+     - low
+     - No change. Such an edge is served with the inputs that its own
+       GCLK took on time, as the recovery bench shows with an ADDR2 change
+       0.3 ns after CLK, and ACTIVE rose 0.89 ns after GCLK in the probe
+       run against 0.88 ns in a cycle after a pause. Edges earlier in the
+       reset tail start nothing. The datasheet's cycle keeps every edge
+       10 % away from this window. Near the exact point of the race the
+       cycle flop can resolve late, which delays that cycle.
+     - Recovery bench rows at ff and -40 C, and the cycle searches (macro
+       datasheet, sections 3.3, 6.2 and 6.3). A late resolution of the
+       cycle flop at the exact point of the race was not simulated.
    * - P3
      - A bench that sets initial conditions or reads nets inside the
        macro cannot run when a planted fault changes the layout, because

@@ -72,7 +72,7 @@ namespace eval maatilekit::tiler {
         }
         {
             {XCG  dlclkp_4 {CLK CLK GATE CS GCLK GCLK}}
-            {XHLD or2_1    {A ACTIVE B WLGO X HOLD}}
+            {XHLD or2_4    {A ACTIVE B WLGO X HOLD}}
             {XRA0 sdfxtp_2 {CLK GCLK D ADDR0 SCD AQ0 SCE HOLD Q AQ0}}
             {XRA1 sdfxtp_2 {CLK GCLK D ADDR1 SCD AQ1 SCE HOLD Q AQ1}}
             {XRA2 sdfxtp_2 {CLK GCLK D ADDR2 SCD AQ2 SCE HOLD Q AQ2}}
