@@ -59,6 +59,7 @@ benches:
 	tclsh benches/access_deck.tcl
 	tclsh benches/pattern_deck.tcl
 	tclsh benches/recovery_deck.tcl
+	tclsh benches/timing_deck.tcl
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

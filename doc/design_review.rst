@@ -537,13 +537,82 @@ the stand-in core.
      - No change. Such an edge is served with the inputs that its own
        GCLK took on time, as the recovery bench shows with an ADDR2 change
        0.3 ns after CLK, and ACTIVE rose 0.89 ns after GCLK in the probe
-       run against 0.88 ns in a cycle after a pause. Edges earlier in the
+       run against 0.88 ns at the edge before. Edges earlier in the
        reset tail start nothing. The datasheet's cycle keeps every edge
        10 % away from this window. Near the exact point of the race the
        cycle flop can resolve late, which delays that cycle.
      - Recovery bench rows at ff and -40 C, and the cycle searches (macro
        datasheet, sections 3.3, 6.2 and 6.3). A late resolution of the
        cycle flop at the exact point of the race was not simulated.
+   * - M15
+     - An edge with CS high that comes before HOLD has risen, early in a
+       running cycle, loads the registers underneath it. With HOLD from an
+       or2_1, on the schematic with the real core at ss, 1.62 V and
+       -40 C, a second edge 0.8 ns after a write of word 21 left the
+       registers at the OR of the old and new values, raised word lines 5
+       and 15 and wrote words 21 and 63 wrongly. At 1.2 ns AQ1 changed
+       while WLEN was high. Edges 0.6 to 1.2 ns apart did this on the
+       stand-in at ss and -40 C, and 0.3 to 0.4 ns apart at ff and
+       -40 C. The earlier control also served such edges, cleanly to the
+       new address, up to 0.8 ns.
+     - high
+     - XHLD is an or2_4, so HOLD rises sooner after ACTIVE. On the
+       stand-in that closed the window at 0.8 ns, with the release margin
+       unchanged. The window cannot close, because HOLD follows ACTIVE,
+       which follows GCLK. Two edges that close break the cycle of the
+       datasheet many times over, and the datasheet states that an edge
+       which breaks the cycle or the least CLK high and low times can
+       corrupt any word (macro datasheet, sections 3.3 and 3.4).
+     - tests/control.test (the busy cycle's inner edge 1.0 ns after the
+       served one at tt loads nothing, and the fault with registers that
+       never hold loads it). The window on the extracted macro was not
+       measured, and no test places an edge just inside and just outside
+       it.
+   * - M16
+     - A CS setup violation gives a partial GCLK pulse. On the schematic
+       with the real core at ss and -40 C, CS falling 0.20196 ns before the
+       edge of a write of word 42 wrote word 0 with 0000 and left word 42,
+       and 0.20189 ns before wrote both words. A CLK high pulse of 0.20 ns
+       on the stand-in started a write of word 0, as with the earlier
+       control.
+     - medium
+     - No change to the circuit. The datasheet gives CS setup and hold
+       from the extracted macro and states that a violation of them, or
+       of the least CLK high time, can corrupt any word. The least CLK
+       high and low times are not characterised (row M3).
+     - CS setup and hold boundary rows in CI (macro datasheet, section
+       7). The least CLK high time is not covered.
+   * - M17
+     - At the exact point of the cycle flop's race with RST_B, ACTIVE can
+       stay undecided for several ns. On the stand-in at ss and -40 C,
+       CLK to ACTIVE grew from 0.62 ns to 1.04 ns 1.65 ps from the
+       boundary, to 5.11 ns 0.09 ps from it and to 7.56 ns closer still,
+       a time constant of about 1.4 ns, and runs that did not resolve
+       left ACTIVE at 0.4 to 0.6 V for 8 ns. The registers were always
+       loaded on time. A cycle delayed that long would overlap the next
+       edge.
+     - medium
+     - No change to the circuit. The datasheet requires edges to keep the
+       cycle apart and states that an edge closer than that can be served
+       late, by up to a cycle, or dropped. SLEEP's setup and hold, once
+       built, must keep this race out.
+     - Recovery bench rows at ff and -40 C, which stand 0.3 ps from the
+       boundary and see no late ACTIVE there. The long resolution itself
+       is covered by no test.
+   * - M18
+     - The tests, benches and datasheet still described the earlier
+       enable. tests/control.test looked for the dfxtp register lines,
+       its busy case expected one GCLK pulse and unchanged registers after
+       the reset-tail edge, its fault with the gate enabled by CS alone
+       became the design itself, the pattern deck's probes read CE, and
+       sizing/access_stages.tcl gave a level for CE.
+     - medium
+     - All updated in this revision. The busy case accepts a GCLK pulse
+       for every edge and a load in the reset tail. The fault plants
+       registers that never hold. The probes read RST_B. A fault with HOLD
+       taken from ACTIVE alone, without its WLGO term, was not planted.
+     - tests/control.test, tests/pattern.test and tests/access_stages.test
+       in CI.
    * - P3
      - A bench that sets initial conditions or reads nets inside the
        macro cannot run when a planted fault changes the layout, because

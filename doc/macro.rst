@@ -77,7 +77,7 @@ measured from GCLK, which follows CLK by the clock gate's delay (section
 Instance     Kit cell   Captures    Drives
 ===========  =========  ==========  ==========================================
 XCG          dlclkp_4   CS          GCLK to every register
-XHLD         or2_1      (none)      HOLD, ACTIVE OR WLGO, to every register's
+XHLD         or2_4      (none)      HOLD, ACTIVE OR WLGO, to every register's
                                     scan enable
 XRA0 to 5    sdfxtp_2   ADDR0 to 5  AQ0 to 5, the core's ADDR inputs
 XRD0 to 3    sdfxtp_1   DIN0 to 3   DQ0 to 3, the core's DIN inputs
@@ -148,6 +148,10 @@ table below gives.
 Edge comes                  Input           Cycle flop       Result
                             registers
 ==========================  ==============  ===============  ===================
+before HOLD has risen,      load, or load   rising or set    the running cycle
+within about a GCLK to      part of the                      can take the new
+HOLD delay of the served    word                             inputs, and any
+edge                                                         word can change
 while ACTIVE or WLGO is     hold (HOLD is   already set      nothing
 high                        high)
 after WLGO has fallen,      load            held in reset    no cycle, nothing
@@ -163,16 +167,24 @@ only race between the cycle and CLK left in the control is that of the
 cycle flop's reset against GCLK. Its outcome decides only whether and how
 soon ACTIVE rises, because the registers have already taken the inputs of
 their own edge at GCLK, on time. The flop serves an edge whose GCLK comes
-a little before RST_B has crossed half supply, about 0.4 ns at ff and
--40 C in the recovery bench (section 6.3), and ACTIVE then rises at its
-usual delay after GCLK. Near the exact point of the race the flop's own
-latch can resolve late, which delays that cycle's start and its DOUT.
+a little before RST_B has crossed half supply, 0.245 ns at ff and -40 C
+in the recovery bench (section 6.3). In a probe run of the pattern deck
+at ss and -40 C with an 8.0 ns cycle, on the layout of commit 4d428ad
+outside CI, RST_B returned 0.39 ns after GCLK and ACTIVE rose 0.89 ns
+after GCLK, against 0.88 ns at the edge before. Near the exact point of
+the race the flop's own latch can resolve late, which delays that
+cycle's start and its DOUT.
 
 The plan asks that an edge which comes before the cycle has reset is not
 served. The control keeps that rule up to the cycle flop's recovery
 window, inside which an edge is served with its own inputs (design
-review, row M14). Edges must keep at least the cycle of section 6.2 apart,
-and then no edge comes near the race.
+review, row M14). At the exact point of the race the flop can stay
+undecided for several ns, so such an edge can also be served up to a
+cycle late (row M17). An edge that comes before HOLD has risen, a little
+over a nanosecond after the served edge at ss and -40 C on the
+schematic, can load the registers underneath the running cycle (row
+M15). Edges must keep at least the cycle of section 6.2 apart, and then no
+edge comes near either.
 
 3.4 Operating rules
 -------------------
@@ -191,6 +203,8 @@ The rules below hold for the user of the macro.
    that is served must come at least one cycle time after the supply is up.
 5. The least CLK high and low times are not characterised. The benches
    hold CLK high for half of each cycle.
+6. An edge that breaks rule 2, 3 or 5 can corrupt any word, not only the
+   one addressed (design review, rows M15 and M16).
 
 3.5 Output latch
 ----------------
@@ -242,8 +256,9 @@ with the earlier control. A four-row trial with the WE register and a hold
 gate on ACTIVE and WLEN at the end of row 1 gave 95.4 mV, and the five-row
 layout with that hold gate gave 96.1 mV, in ``signoff sim
 signoff/sram64x4.toml access`` runs of those trial layouts outside CI.
-The layout as built, whose hold gate takes WLGO, gives 106.0 mV (section
-5.2).
+The five-row layout with an or2_1 on ACTIVE and WLGO gave 106.0 mV, and
+the layout as built, whose or2_4 takes the same inputs, gives 107.1 mV
+(section 5.2).
 
 The gates are placed left to right on the 0.46 um site grid, with a tap
 cell before any gate that would end more than 12 um past the last tap. Each
@@ -321,43 +336,42 @@ each at -40 and 125 C. The project rows write_window (at least 1.0 ns,
 the window that the slice bench writes in), precharge_gap (at least 0 ns)
 and decode_margin (at least 0.1 ns) hold at the same points. The figures
 below are from the runs ``signoff sim signoff/sram64x4.toml access
---corner X`` on the layout of commit b4083dd, which differs from the one
-of this revision in no shape, outside CI.
+--corner X`` on the layout of commit fc1e4da, outside CI.
 
 =========  ==========  ==========  ==========  ============
 Point      t_access    t_rise      t_fall      bl_split
            (ns)        (ns)        (ns)        (mV)
 =========  ==========  ==========  ==========  ============
-tt -40 C   3.001       3.001       2.863       158.9
-tt 125 C   3.051       3.051       2.936       112.0
-ss -40 C   4.999       4.999       4.736       146.1
-ss 125 C   4.609       4.609       4.422       106.0
-ff -40 C   2.166       2.166       2.065       213.6
-ff 125 C   2.419       2.419       2.326       186.1
+tt -40 C   3.029       3.029       2.882       163.7
+tt 125 C   3.067       3.067       2.950       112.7
+ss -40 C   5.020       5.020       4.763       146.8
+ss 125 C   4.627       4.627       4.443       107.1
+ff -40 C   2.169       2.169       2.070       212.9
+ff 125 C   2.430       2.430       2.340       187.7
 =========  ==========  ==========  ==========  ============
 
 The same bench on the earlier control (commit 8a56b61, enable gate on
 ACTIVE and RST_B, four control rows), run the same way outside CI, gave
-the figures below. The access moved by at most 16 ps, and the split fell
-by 4 to 18 mV at every point, because SAE now fires 7 to 19 ps sooner
-after the word line (section 4).
+the figures below. The access moved by at most 22 ps, and the split fell
+by 4 to 19 mV at every point, because SAE now fires sooner after the word
+line (section 4).
 
 =========  ==========  ============  ===========  =============
 Point      t_access    t_access      bl_split     bl_split
            before (ns) after (ns)    before (mV)  after (mV)
 =========  ==========  ============  ===========  =============
-tt -40 C   3.007       3.001         168.0        158.9
-tt 125 C   3.057       3.051         118.3        112.0
-ss -40 C   5.015       4.999         150.9        146.1
-ss 125 C   4.617       4.609         111.6        106.0
-ff -40 C   2.168       2.166         231.5        213.6
-ff 125 C   2.421       2.419         197.2        186.1
+tt -40 C   3.007       3.029         168.0        163.7
+tt 125 C   3.057       3.067         118.3        112.7
+ss -40 C   5.015       5.020         150.9        146.8
+ss 125 C   4.617       4.627         111.6        107.1
+ff -40 C   2.168       2.169         231.5        212.9
+ff 125 C   2.421       2.430         197.2        187.7
 =========  ==========  ============  ===========  =============
 
 The rising DOUT edge is the slower at every point, because it passes both
-gates of the output latch. The slowest access, 4.999 ns at ss and -40 C,
-leaves 1.001 ns to the 6 ns row. The least split, 106.0 mV at ss and
-125 C, is 16.0 mV above the 90 mV of six offset sigmas with nominal
+gates of the output latch. The slowest access, 5.020 ns at ss and -40 C,
+leaves 0.980 ns to the 6 ns row. The least split, 107.1 mV at ss and
+125 C, is 17.1 mV above the 90 mV of six offset sigmas with nominal
 devices. Section 9.2 gives it under mismatch for the earlier control.
 
 The same runs gave the write and decode figures below.
@@ -366,16 +380,16 @@ The same runs gave the write and decode figures below.
 Point      Write window  Precharge gap    Decode margin
            (ns)          (ns)             (ns)
 =========  ============  ===============  ===============
-tt -40 C   2.238         0.536            0.247
-tt 125 C   2.241         0.562            0.246
-ss -40 C   3.819         0.975            0.417
-ss 125 C   3.379         0.906            0.377
-ff -40 C   1.526         0.349            0.171
-ff 125 C   1.662         0.384            0.192
+tt -40 C   2.251         0.542            0.255
+tt 125 C   2.248         0.562            0.257
+ss -40 C   3.832         0.969            0.427
+ss 125 C   3.394         0.901            0.387
+ff -40 C   1.539         0.345            0.173
+ff 125 C   1.667         0.380            0.200
 =========  ============  ===============  ===============
 
 The write window is shortest at ff, where the delay cells are fastest, and
-still 0.526 ns longer than the 1.0 ns that the slice bench proves enough
+still 0.539 ns longer than the 1.0 ns that the slice bench proves enough
 for the slowest write with three sigmas of mismatch (column periphery
 datasheet, section 7).
 
@@ -392,31 +406,31 @@ it covers.
 Stage                       CLK to     Stage       Budget (ns)
                             (ns)       (ns)
 ==========================  =========  ==========  ==================================
-clock gate (GCLK)           0.353      0.353       CLK to flip-flop output, 0.75
-cycle flop (ACTIVE)         1.137      0.784
-decode delay (WLGO)         1.765      0.628       predecode, decode and word-line
+clock gate (GCLK)           0.355      0.355       CLK to flip-flop output, 0.75
+cycle flop (ACTIVE)         1.144      0.789
+decode delay (WLGO)         1.780      0.636       predecode, decode and word-line
                                                    driver, 0.8
-WLEN buffer (WLEN)          2.098      0.333
-word-line driver (WL5)      2.559      0.461
-SAE gate and buffer (SAE)   2.845      0.286       word line to split 0.2, SAE
+WLEN buffer (WLEN)          2.116      0.336
+word-line driver (WL5)      2.577      0.461
+SAE gate and buffer (SAE)   2.865      0.288       word line to split 0.2, SAE
                                                    margin 0.6
-sense amplifier (OUT)       3.987      1.142       amplifier and latch, 0.5
-output latch and buffer     4.609      0.622       output buffer, 0.4
+sense amplifier (OUT)       4.009      1.144       amplifier and latch, 0.5
+output latch and buffer     4.627      0.618       output buffer, 0.4
 (DOUT rising)
-total                       4.609                  3.25
+total                       4.627                  3.25
 ==========================  =========  ==========  ==================================
 
-The access is 1.359 ns over the plan's 3.25 ns and 1.391 ns inside the
+The access is 1.377 ns over the plan's 3.25 ns and 1.373 ns inside the
 specification's 6 ns. Two stages take most of the difference:
 
-1. The sense amplifier takes 1.142 ns against the plan's 0.5 ns for the
+1. The sense amplifier takes 1.144 ns against the plan's 0.5 ns for the
    amplifier and the latch together. It decides in up to 1.24 ns at ss and
    125 C with a 90 mV split (design review, row S1). A faster amplifier,
    such as the continuous-time amplifier of the next release, would save
    up to about 0.65 ns of this stage if it decided in the plan's 0.5 ns.
-2. The path from GCLK to WLEN takes 1.745 ns, of which 0.628 ns is the
+2. The path from GCLK to WLEN takes 1.761 ns, of which 0.636 ns is the
    decode delay (buf_1 and and2_1). It only keeps WLEN behind the
-   predecoded lines (decode_margin 0.377 ns here). Registering the
+   predecoded lines (decode_margin 0.387 ns here). Registering the
    predecoded lines instead of the address, so that they settle with
    ACTIVE, would let WLEN follow ACTIVE through the buffer alone.
 
@@ -424,8 +438,8 @@ With both, the access at ss and 125 C would come to about 3.4 ns, near
 the plan's figure. These savings are estimates from the stage table, not
 runs.
 
-COLEN rises with ACTIVE, which the same run gives 1.137 ns after CLK at
-ss and 125 C, 1.708 ns before SAE. The column select passes 90 % at most
+COLEN rises with ACTIVE, which the same run gives 1.144 ns after CLK at
+ss and 125 C, 1.721 ns before SAE. The column select passes 90 % at most
 0.883 ns after COLEN (array core datasheet, section 8), so the mux is open
 well before the amplifier fires, although the core's stretch row
 select_time is missed at ss.
@@ -443,9 +457,9 @@ plus 10 ps, rounded up to 10 ps. The values are from the runs of section
 ======  ============  ============  ==========
 Corner  -40 C (ns)    125 C (ns)    Row (ns)
 ======  ============  ============  ==========
-tt      0.236         0.247         0.26
-ss      0.360         0.353         0.38
-ff      0.181         0.203         0.22
+tt      0.237         0.248         0.26
+ss      0.362         0.355         0.38
+ff      0.182         0.205         0.22
 ======  ============  ============  ==========
 
 The access bench holds CS high, so its edges cannot show a late enable.
@@ -632,23 +646,23 @@ sizing/recovery_edge.tcl bisects the gap between one that is refused and
 one that is served, on a run folder of the bench, as the cycle search
 does. The searches at ff, 1.98 V and -40 C below were started as ``tclsh
 sizing/recovery_edge.tcl --source RUN --folder FOLDER --steps 10`` with
-the bounds given, on this control (layout of commit b4083dd) and on the
+the bounds given, on this control (layout of commit fc1e4da) and on the
 earlier control (commit 8a56b61), both outside CI.
 
 ==============  ============  ==========  ============  =================
 Control         Gap (ns)      Edge        CLK to GCLK   Word on DOUT,
                               served      second (ns)   errors
 ==============  ============  ==========  ============  =================
-this, 2.8 to    3.0687        no          0.1771        1111, 0
-3.5 ns          3.0693        yes         0.1771        0101, 0
+this, 2.8 to    3.0816        no          0.1779        1111, 0
+3.5 ns          3.0823        yes         0.1779        0101, 0
 earlier, 3.3    3.6799        no          (no pulse)    1111, 0
 to 3.8 ns       3.6804        yes         0.3341        0101, 1
 ==============  ============  ==========  ============  =================
 
-The first GCLK came 0.1774 ns after CLK with this control and 0.1758 ns
-with the earlier one. With this control the second GCLK kept within 0.3 ps
+The first GCLK came 0.1783 ns after CLK with this control and 0.1758 ns
+with the earlier one. With this control the second GCLK kept within 0.4 ps
 of the first in all twelve runs of the search, whether the edge was served
-or not, and the refused and served edges came 0.4229 and 0.4224 ns before
+or not, and the refused and served edges came 0.4236 and 0.4230 ns before
 RST_B crossed half supply. With the earlier control the edges just served
 near its boundary, 0.17 ns after RST_B's return, got GCLK 17 to 158 ps
 late, and the bench counted each as an error. The moved address was not
@@ -666,7 +680,7 @@ is right.
 -----------
 
 The results of the run ``signoff sim signoff/sram64x4.toml pattern`` on
-the deck and layout of commit b4083dd, outside CI, are listed below. Every
+the deck and layout of commit fc1e4da, outside CI, are listed below. Every
 row of the bench held, at its own temperature and at ss and -40 C.
 
 ======  ======  =====  =====  =======  ========  =========  =========  =========
@@ -674,18 +688,18 @@ Corner  Temp    Cycle  Wrong  Bits     Deselect  Slowest    Greatest   GCLK
         (C)     (ns)   bits   checked  errors    read (ns)  GCLK (ns)  spread
                                                                        (ps)
 ======  ======  =====  =====  =======  ========  =========  =========  =========
-tt      27      5.0    0      64       0         3.048      0.2484     7.7
-ss      125     7.5    0      64       0         4.655      0.3605     6.9
-ff      -40     3.5    0      64       0         2.228      0.1855     5.1
-ss      -40     8.8    0      64       0         5.046      0.3606     1.5
+tt      27      5.0    0      64       0         3.065      0.2435     1.8
+ss      125     7.5    0      64       0         4.660      0.3583     3.3
+ff      -40     3.5    0      64       0         2.213      0.1865     5.0
+ss      -40     8.8    0      64       0         5.044      0.3667     5.8
 ======  ======  =====  =====  =======  ========  =========  =========  =========
 
 At ss and -40 C the deselected edge of cycle 16, with CS falling 0.5 ns
 before CLK after the write of word 0, gave no GCLK pulse and left word 44
-as it was, and GCLK came 0.3591 to 0.3606 ns after CLK at every one of the
-31 edges with CS high, with no growth from edge to edge (design review,
-row M-A, cases a and c). The slowest read at ss and 125 C, 4.655 ns, is
-1.0 % longer than the access bench's 4.609 ns (section 5.2), because the
+as it was, and GCLK came 0.3609 to 0.3667 ns after CLK at the 31 edges
+with CS high, with no growth from edge to edge (design review, row M-A,
+cases a and c). The slowest read at ss and 125 C, 4.660 ns, is 0.7 %
+longer than the access bench's 4.627 ns (section 5.2), because the
 pattern reads other words at a shorter cycle. At every point the slowest
 read stays inside the 6 ns of the access row.
 
@@ -695,7 +709,7 @@ read stays inside the 6 ns of the access row.
 The pattern search and the recovery search of section 6.3 find the
 shortest spacing at which an edge is served with two different decks. At
 ff and -40 C the recovery bench serves its second edge from a gap of
-3.0693 ns, and the pattern passes from 3.275 ns, 6.3 % longer. The
+3.0823 ns, and the pattern passes from 3.275 ns, 6.3 % longer. The
 pattern asks more of each edge than the recovery bench does, because
 every one of its 32 cycles must be served at that spacing and its reads
 must end by the next edge, and both searches take their own step. The
@@ -725,6 +739,113 @@ tt and 27 C outside CI, with a 6.1 ns cycle, the read of word 3 in cycle 30 retu
 written to word 11 in cycle 21, so errors was 4. The decode check of the
 test suite core_netlist.test also fails on the patched netlist. The decode
 bench was not run on it.
+
+7 Input Setup and Hold
+======================
+
+7.1 Figures
+-----------
+
+The setup and hold of CS, ADDR, DIN and WE against CLK are listed below.
+A setup is the least time from the input's half-supply crossing to CLK's,
+and a hold the least time from CLK's crossing to the input's. A negative
+figure means that the input may change on the other side of the edge.
+Each figure is the largest over the four points searched, each of which
+is given in section 7.3, and was found on the extracted macro without
+mismatch.
+
+======  ===========  ==========  ==========================================
+Input   Setup (ns)   Hold (ns)   Worst point
+======  ===========  ==========  ==========================================
+CS      0.28         -0.03       setup at ss and -40 C, hold at ff and -40 C
+ADDR    0.01         0.29        ss and -40 C
+DIN     0.00         0.31        ss and -40 C
+WE      0.01         0.27        ss and -40 C
+======  ===========  ==========  ==========================================
+
+CS meets only the clock gate's latch, so its setup is that latch's own.
+ADDR, DIN and WE meet registers clocked by GCLK, which follows CLK by the
+gate's delay (section 5.4), so their hold is about that delay and their
+setup close to zero. The benches change ADDR, DIN, WE and CS 0.5 ns before
+each edge and hold them until 0.5 ns before the next, inside every figure
+of the table.
+
+7.2 Benches and search
+----------------------
+
+benches/timing_deck.tcl types out eight decks, benches/timing_X_setup.sp
+and benches/timing_X_hold.sp for each input X. Each starts the array, the
+output latch and the cycle flop from initial conditions, applies its test
+edges at 12 ns at ss, 8 ns at tt and 6 ns at ff, picked by the supply, with
+the input's offset from CLK given by the parameter offset, and judges only
+DOUT. Each covers both directions of its input in one run, so that a
+figure is the worse of the two.
+
+======  ======================================================================
+Input   Test edges
+======  ======================================================================
+CS      CS rises before a served edge, and falls before a deselected write
+        edge that follows a selected write and must not be served (setup).
+        CS falls after a served write edge, which must complete, and rises
+        after a deselected write edge, which must not be served (hold).
+ADDR    a read whose address moves between two words that differ in all six
+        bits, each holding its own word and every other word a third, before
+        the edge (setup) or after it (hold)
+DIN     a write whose data moves between a word and its complement, read
+        back at a later edge
+WE      one edge from read to write and one from write to read
+======  ======================================================================
+
+Each deck prints errors (wrong DOUT bits at their check times, and edges
+served or not served against the rule), checked (the bit checks made) and
+offset_ns, the offset that it measured on its sources.
+
+sizing/setup_hold.tcl bisects the offset of one bench at one point on a
+run folder that ``signoff sim`` leaves, between a failing and a passing
+bound, with a fixed number of steps that ends 10 ps from the boundary. Both
+bounds are tried first, and a void run counts as failing. Its report mode
+wrote doc/studies/setup_hold.txt, which lists every search, its run
+folders and its command lines. The 32 searches ran outside CI on the run
+folders of commit 4d428ad, whose hold gate was an or2_1, and took about
+1 h 50 min. Runs 20 ps and 50 ps on either side of each worst boundary
+agreed with a single boundary. At the boundaries of CS the deselected edge
+was served, at those of ADDR the read returned the background word of a
+mixed capture, and at those of DIN the falling bits failed setup and the
+rising bits hold. The two WE directions cannot be told apart at the
+ports.
+
+7.3 Results at every point
+--------------------------
+
+The smallest passing offset of every search is listed below, in ns. The
+largest failing offset of each lies 10 ps beyond it.
+
+======  ============  ============  ============  ============
+Figure  ss -40 C      ss 125 C      ff -40 C      tt 27 C
+======  ============  ============  ============  ============
+CS      0.28 / -0.07  0.20 / -0.10  0.10 / -0.03  0.14 / -0.05
+ADDR    0.01 / 0.29   -0.14 / 0.22  -0.05 / 0.14  -0.07 / 0.18
+DIN     0.00 / 0.31   -0.13 / 0.23  -0.05 / 0.15  -0.08 / 0.19
+WE      0.01 / 0.27   -0.14 / 0.22  -0.06 / 0.14  -0.07 / 0.17
+======  ============  ============  ============  ============
+
+Each entry gives setup, then hold. At ss and -40 C the window of setup
+plus hold of ADDR, DIN and WE is 0.26 to 0.31 ns, against 0.08 to 0.11 ns
+at the other points. The cause was not studied.
+
+7.4 Boundary rows in CI
+-----------------------
+
+The project rows X_setup_inside and X_hold_inside run each bench at its
+worst point with the offset of section 7.1 and hold errors at 0, with
+X_setup_checked and X_hold_checked holding the checks made to 16 (8 for
+ADDR). The rows X_setup_outside and X_hold_outside run it 10 ps outside
+and require at least one error, so that a figure that has grown loose
+fails as well as one that no longer holds. The deselected write edge of
+the CS setup bench, 10 ps outside the setup, is case a of design review
+row M-A. The layout of this revision, whose hold gate is an or2_4, was
+judged by these rows in the sign-off run of CI, and the other points of
+section 7.3 were not searched again on it.
 
 8 Second Simulation
 ===================
@@ -770,8 +891,10 @@ with its own sum. Every stage deck finds its operating point by source
 stepping alone, because gmin stepping failed on the clock stage, whose
 twelve flops have every input tied, before source stepping converged.
 
-On the extracted macro the same access takes 4.609 ns (section 5.2),
-1.78 times the schematic's, for the reason of row A1.
+On the extracted macro the same access takes 4.627 ns (section 5.2),
+1.78 times the schematic's, for the reason of row A1. The schematic runs
+of this section were made with the or2_1 hold gate of commit b4083dd and
+not repeated with the or2_4.
 
 9 Runs Outside CI
 =================
