@@ -21,7 +21,7 @@ set output  [file join $folder pattern.sp]
 # margin, rounded up to 0.1 ns. The deck picks its corner by the supply,
 # which differs at every corner.
 
-set shortest [dict create ss 7.081 tt 4.675 ff 3.275]
+set shortest [dict create ss 7.107 tt 4.695 ff 3.282]
 set supplies [dict create ss 1.62 tt 1.80 ff 1.98]
 set margin   0.05
 

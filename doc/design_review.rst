@@ -297,7 +297,8 @@ the stand-in core.
        that edge (row deselect_errors at tt, ss and ff, macro datasheet,
        section 6.1). Edges across wake-ready wait for the row modes
        (``sram64x4:spec:modes``). At ss and -40 C the edge was served
-       with CS 0.5 ns before CLK (row M12).
+       with CS 0.5 ns before CLK by the earlier control (row M12), and is
+       not served since the fix of row M-A (row deselect_errors_cold).
    * - P1
      - The read SNM bench traced the butterfly along 45-degree lines up to the
        ends of its sweep, where a forced node leaves the 0 to VDD box and the
@@ -341,14 +342,16 @@ the stand-in core.
        returned the written word (schematic, ss, 125 C). Edges near the end
        of the cycle met the cycle flop's reset recovery.
      - medium
-     - The clock gate's enable is CE = CS AND NOT ACTIVE AND RST_B (XCE,
-       and3b_1), so an edge that comes before the cycle has reset gives no
-       GCLK and is ignored, never executed. The datasheet states that
-       such edges are ignored. The shortest cycle is measured with the
-       pattern bench.
+     - First fixed with the enable CE = CS AND NOT ACTIVE AND RST_B,
+       which row M-A replaced. The input registers now hold while a cycle
+       runs and the cycle flop ignores an edge until the cycle has reset,
+       so such an edge loads nothing and starts nothing, up to the window
+       of row M15 early in the cycle. The shortest cycle is measured with
+       the pattern bench.
      - tests/control.test (an edge during a running cycle starts nothing
-       and loads nothing). The shortest cycle and its pattern run are not
-       built yet (``sram64x4:spec:pattern``).
+       and loads nothing, and one in the reset tail starts nothing), and
+       the pattern bench at each corner's bench cycle (macro datasheet,
+       section 6).
    * - M2
      - The input registers are clocked by GCLK, one gate delay after CLK, so
        input hold grows by that delay (0.19 ns at ss and 125 C on the
@@ -357,12 +360,14 @@ the stand-in core.
        0.55 ns), and a late GCLK captured an ADDR0 change made 0.25 ns
        after CLK.
      - medium
-     - No change to the circuit. Setup of CS (and later of wake-ready) must
-       be given where GCLK moves by less than about 20 ps, and input hold
-       with the gate delay included. Neither is characterised yet, and the
-       datasheet says so.
-     - Not built yet. The Liberty views and their arc comparison must
-       measure them (``maatilekit:view:liberty``, ``maatilekit:view:arcs``).
+     - No change to the circuit. CS setup and hold, and the setup and hold
+       of ADDR, DIN and WE with the gate delay included, are characterised
+       on the extracted macro (macro datasheet, section 7). They are judged
+       by a wrong word, wrong data or an edge served against the rule, not
+       by a GCLK shift.
+     - Setup and hold searches outside CI and their boundary rows in CI.
+       The Liberty views that are to carry the same figures are not built
+       (``maatilekit:view:liberty``, ``maatilekit:view:arcs``).
    * - M3
      - A CLK high pulse of 0.26 to 0.27 ns raised ACTIVE and WLEN in full
        while the address registers kept their old value (schematic, ss,
@@ -490,7 +495,7 @@ the stand-in core.
        10.3 ns, over the plan's 10 ns.
      - medium
      - Fixed with row M-A, without a change to the reset chain. The
-       shortest cycle at ss is now 7.969 ns at -40 C, and the cycle to use
+       shortest cycle at ss is now 7.995 ns at -40 C, and the cycle to use
        at ss is 8.8 ns. The reset chain's delay still does not track the
        array.
      - Cycle searches at the four points outside CI (macro datasheet,

@@ -356,17 +356,17 @@ the figures below. The access moved by at most 22 ps, and the split fell
 by 4 to 19 mV at every point, because SAE now fires sooner after the word
 line (section 4).
 
-=========  ==========  ============  ===========  =============
-Point      t_access    t_access      bl_split     bl_split
-           before (ns) after (ns)    before (mV)  after (mV)
-=========  ==========  ============  ===========  =============
-tt -40 C   3.007       3.029         168.0        163.7
-tt 125 C   3.057       3.067         118.3        112.7
-ss -40 C   5.015       5.020         150.9        146.8
-ss 125 C   4.617       4.627         111.6        107.1
-ff -40 C   2.168       2.169         231.5        212.9
-ff 125 C   2.421       2.430         197.2        187.7
-=========  ==========  ============  ===========  =============
+=========  ============  ============  ===========  =============
+Point      t_access      t_access      bl_split     bl_split
+           before (ns)   after (ns)    before (mV)  after (mV)
+=========  ============  ============  ===========  =============
+tt -40 C   3.007         3.029         168.0        163.7
+tt 125 C   3.057         3.067         118.3        112.7
+ss -40 C   5.015         5.020         150.9        146.8
+ss 125 C   4.617         4.627         111.6        107.1
+ff -40 C   2.168         2.169         231.5        212.9
+ff 125 C   2.421         2.430         197.2        187.7
+=========  ============  ============  ===========  =============
 
 The rising DOUT edge is the slower at every point, because it passes both
 gates of the output latch. The slowest access, 5.020 ns at ss and -40 C,
@@ -564,38 +564,39 @@ delays, printed for every edge, are case c of that row.
 
 The shortest cycle at which the pattern passes was found for each corner
 outside CI by sizing/min_cycle.tcl. The search takes the run folder that
-``signoff sim signoff/sram64x4.toml pattern --corner X`` leaves, with the
-extracted macro, and reruns its deck with the cycle replaced, and where
-asked the temperature. It bisects between a cycle that fails and one that
-passes. A run that ngspice voids counts as failing, which can only
-lengthen the result. The search assumes a single boundary between failing
-and passing cycles, which it does not prove. The run folders were those
-of commit 4d428ad, whose layout differs from the one of this revision by
-the label of GCLK alone, with the deck of that commit, which does not time
-GCLK. The results are listed below.
+``signoff sim signoff/sram64x4.toml pattern`` leaves, with the extracted
+macro, and reruns its deck with the cycle replaced, and where asked the
+temperature. It bisects between a cycle that fails and one that passes.
+A run that ngspice voids counts as failing, which can only lengthen the
+result. The search assumes a single boundary between failing and passing
+cycles, which it does not prove. The searches of the table ran on the run
+folders of commit fc1e4da, whose layout is that of this revision. The
+results are listed below.
 
 =========  ======  ============  ============  ==========  ==============
 Corner     Temp    Longest       Shortest      Bench       Earlier
            (C)     failing (ns)  passing (ns)  cycle (ns)  control (ns)
 =========  ======  ============  ============  ==========  ==============
-tt         27      4.638         4.675         5.0         5.616
-ss         125     7.041         7.081         7.5         8.450
-ff         -40     3.250         3.275         3.5         3.950
-ss         -40     7.938         7.969         8.8         9.359
+tt         27      4.685         4.695         5.0         5.616
+ss         125     7.094         7.107         7.5         8.450
+ff         -40     3.275         3.282         3.5         3.950
+ss         -40     7.982         7.995         8.8         9.359
 =========  ======  ============  ============  ==========  ==============
 
 Each search was started as ``tclsh sizing/min_cycle.tcl --source RUN
---folder FOLDER --steps 6`` with the bounds listed below, RUN being the
-run folder of its corner.
+--folder FOLDER`` with the bounds and steps listed below, RUN being the
+run folder of its corner. The lower bounds are the shortest passing
+cycles of a first set of searches on commit 4d428ad, whose hold gate was
+an or2_1 (tt 4.675, ss 7.081, ff 3.275 and ss at -40 C 7.969 ns). All
+four failed on the layout with the or2_4, so the searches were run again.
 
 =========  ======================================================
 Corner     Further options
 =========  ======================================================
-tt         ``--low 4.0 --high 6.4``
-ss         ``--low 7.0 --high 9.6``
-ff         ``--low 3.0 --high 4.6``
-ss -40 C   ``--temp -40 --low 6.0 --high 8.0``, after a first search
-           from 8.0 ns stopped because 8.0 ns passed
+tt         ``--low 4.675 --high 5.0 --steps 5``
+ss         ``--low 7.0812 --high 7.5 --steps 5``
+ff         ``--low 3.275 --high 3.5 --steps 5``
+ss -40 C   ``--temp -40 --low 7.9688 --high 8.8 --steps 6``
 =========  ======================================================
 
 The earlier control served an edge only once its enable, which waited for
@@ -709,7 +710,7 @@ read stays inside the 6 ns of the access row.
 The pattern search and the recovery search of section 6.3 find the
 shortest spacing at which an edge is served with two different decks. At
 ff and -40 C the recovery bench serves its second edge from a gap of
-3.0823 ns, and the pattern passes from 3.275 ns, 6.3 % longer. The
+3.0823 ns, and the pattern passes from 3.282 ns, 6.5 % longer. The
 pattern asks more of each edge than the recovery bench does, because
 every one of its 32 cycles must be served at that spacing and its reads
 must end by the next edge, and both searches take their own step. The
