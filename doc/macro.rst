@@ -759,9 +759,9 @@ mismatch.
 Input   Setup (ns)   Hold (ns)   Worst point
 ======  ===========  ==========  ==========================================
 CS      0.28         -0.03       setup at ss and -40 C, hold at ff and -40 C
-ADDR    0.01         0.29        ss and -40 C
-DIN     0.00         0.31        ss and -40 C
-WE      0.01         0.27        ss and -40 C
+ADDR    0.00         0.28        ss and -40 C
+DIN     -0.01        0.30        ss and -40 C
+WE      0.00         0.27        ss and -40 C
 ======  ===========  ==========  ==========================================
 
 CS meets only the clock gate's latch, so its setup is that latch's own.
@@ -806,10 +806,16 @@ run folder that ``signoff sim`` leaves, between a failing and a passing
 bound, with a fixed number of steps that ends 10 ps from the boundary. Both
 bounds are tried first, and a void run counts as failing. Its report mode
 wrote doc/studies/setup_hold.txt, which lists every search, its run
-folders and its command lines. The 32 searches ran outside CI on the run
-folders of commit 4d428ad, whose hold gate was an or2_1, and took about
-1 h 50 min. Runs 20 ps and 50 ps on either side of each worst boundary
-agreed with a single boundary. At the boundaries of CS the deselected edge
+folders and its command lines. The 32 searches ran outside CI on run
+folders of commit ef7fa78, whose layout is that of this revision, each
+with five steps over 0.32 ns about a first result. The first results came
+from searches over 2.56 ns on commit 4d428ad, whose hold gate was an
+or2_1. With the or2_4, five of the eight boundaries at ss and -40 C
+moved by 10 ps, which the boundary rows of section 7.4 showed, and six
+boundaries at the other points moved by 10 ps either way, so every search
+was run again.
+On commit 4d428ad, runs 20 ps and 50 ps on either side of each worst
+boundary agreed with a single boundary. At the boundaries of CS the deselected edge
 was served, at those of ADDR the read returned the background word of a
 mixed capture, and at those of DIN the falling bits failed setup and the
 rising bits hold. The two WE directions cannot be told apart at the
@@ -825,13 +831,13 @@ largest failing offset of each lies 10 ps beyond it.
 Figure  ss -40 C      ss 125 C      ff -40 C      tt 27 C
 ======  ============  ============  ============  ============
 CS      0.28 / -0.07  0.20 / -0.10  0.10 / -0.03  0.14 / -0.05
-ADDR    0.01 / 0.29   -0.14 / 0.22  -0.05 / 0.14  -0.07 / 0.18
-DIN     0.00 / 0.31   -0.13 / 0.23  -0.05 / 0.15  -0.08 / 0.19
-WE      0.01 / 0.27   -0.14 / 0.22  -0.06 / 0.14  -0.07 / 0.17
+ADDR    0.00 / 0.28   -0.14 / 0.23  -0.06 / 0.14  -0.07 / 0.18
+DIN     -0.01 / 0.30  -0.14 / 0.24  -0.05 / 0.15  -0.07 / 0.19
+WE      0.00 / 0.27   -0.14 / 0.22  -0.06 / 0.14  -0.07 / 0.17
 ======  ============  ============  ============  ============
 
 Each entry gives setup, then hold. At ss and -40 C the window of setup
-plus hold of ADDR, DIN and WE is 0.26 to 0.31 ns, against 0.08 to 0.11 ns
+plus hold of ADDR, DIN and WE is 0.27 to 0.29 ns, against 0.08 to 0.12 ns
 at the other points. The cause was not studied.
 
 7.4 Boundary rows in CI
@@ -844,9 +850,7 @@ ADDR). The rows X_setup_outside and X_hold_outside run it 10 ps outside
 and require at least one error, so that a figure that has grown loose
 fails as well as one that no longer holds. The deselected write edge of
 the CS setup bench, 10 ps outside the setup, is case a of design review
-row M-A. The layout of this revision, whose hold gate is an or2_4, was
-judged by these rows in the sign-off run of CI, and the other points of
-section 7.3 were not searched again on it.
+row M-A.
 
 8 Second Simulation
 ===================

@@ -306,9 +306,7 @@ proc maatilekit::setup_hold::report {results benches points {sim ""}} {
     lappend lines "" "3 Run folders and commands" ""
     if {$sim ne ""} {
         lappend lines "The sign-off run folders that the searches started from were left by" \
-                      "the command below, run from the project's root with a configuration" \
-                      "that includes signoff/sram64x4.toml and adds a bench entry for each" \
-                      "timing deck." "" "  $sim" ""
+                      "the command below, run from the project's root." "" "  $sim" ""
     }
     lappend lines "The run folders of both offsets and the command of each search are listed" \
                   "below." ""
@@ -326,6 +324,9 @@ proc maatilekit::setup_hold::report {results benches points {sim ""}} {
 
 # offset as a row gives it, without trailing zeros past the second decimal
 proc maatilekit::setup_hold::number {value} {
+    if {abs($value) < 5e-5} {
+        set value 0.0
+    }
     return [regsub {(\.\d\d\d*?)0+$} [format %.4f $value] {\1}]
 }
 
