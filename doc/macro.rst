@@ -811,7 +811,7 @@ folders of commit ef7fa78, whose layout is that of this revision, each
 with five steps over 0.32 ns about a first result. The first results came
 from searches over 2.56 ns on commit 4d428ad, whose hold gate was an
 or2_1. With the or2_4, five of the eight boundaries at ss and -40 C
-moved by 10 ps, which the boundary rows of section 7.4 showed, and six
+moved by 10 ps, which the boundary rows of section 7.4 showed, and five
 boundaries at the other points moved by 10 ps either way, so every search
 was run again.
 On commit 4d428ad, runs 20 ps and 50 ps on either side of each worst
