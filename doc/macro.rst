@@ -861,7 +861,7 @@ stage delays, each measured in a short run of its own gates and loads
 on the schematic on both sides, because the kit's gate netlists give no
 diffusion areas (design review, row A1) and only the schematic can be cut
 into stages. The access bench ran on the macro schematic of commit
-b4083dd there, with the model header, the kit's gates and
+10459f8 there, with the model header, the kit's gates and
 cells/sram64x4.spice put before it as tests/decode.test assembles a deck,
 and ``tclsh sizing/access_stages.tcl --figures`` compared its log with the
 sums, as the table below gives. Both runs were made outside CI.
@@ -870,16 +870,16 @@ sums, as the table below gives. Both runs were made outside CI.
 Stage                           Rise (ns)     Fall (ns)
 ==============================  ============  ============
 clock gate, CLK to GCLK         0.213         0.213
-cycle flop, GCLK to ACTIVE      0.383         0.383
-decode, ACTIVE to WLGO          0.301         0.301
-WLEN buffer, WLGO to WLEN       0.177         0.177
-SAE gate, WLEN to SAE           0.400         0.400
+cycle flop, GCLK to ACTIVE      0.390         0.390
+decode, ACTIVE to WLGO          0.311         0.311
+WLEN buffer, WLGO to WLEN       0.180         0.180
+SAE gate, WLEN to SAE           0.401         0.401
 amplifier, SAE to OUT or OUTB   1.006         1.006
 output latch to Q               0.181         0.082
 output buffer, Q to DOUT        0.190         0.189
-sum                             2.853         2.752
-access bench, schematic         2.596         2.495
-difference                      +9.9 %        +10.3 %
+sum                             2.872         2.771
+access bench, schematic         2.610         2.514
+difference                      +10.0 %       +10.2 %
 ==============================  ============  ============
 
 The comparison fails past 25 %, so a factor of 2 in either figure, or a
@@ -887,7 +887,7 @@ figure missing for either edge, fails it (tests access_stages-compare-1
 to -6 and access_stages-figures-2). The amplifier's stage holds its data
 lines at fixed levels (219 mV apart at a 1.571 V common mode, the least
 split of a schematic run of the bench made with an earlier control,
-against 230.7 mV in the run of the table) and takes 1.006 ns, against
+against 224.1 mV in the run of the table) and takes 1.006 ns, against
 0.742 ns inside the bench, where the split keeps growing while the
 amplifier decides. That stage makes the whole 10 % difference. The rising
 and falling edges differ by only about 4 %, so the 25 % bound does not
@@ -897,9 +897,11 @@ stepping alone, because gmin stepping failed on the clock stage, whose
 twelve flops have every input tied, before source stepping converged.
 
 On the extracted macro the same access takes 4.627 ns (section 5.2),
-1.78 times the schematic's, for the reason of row A1. The schematic runs
-of this section were made with the or2_1 hold gate of commit b4083dd and
-not repeated with the or2_4.
+1.77 times the schematic's, for the reason of row A1. The same two runs
+on commit b4083dd, with the or2_1 hold gate, gave sums of 2.853 and
+2.752 ns against 2.596 and 2.495 ns from the bench. The or2_4's larger
+input load on ACTIVE and WLGO slows the flop and decode stages by 7 and
+10 ps.
 
 9 Runs Outside CI
 =================
