@@ -566,8 +566,10 @@ The shortest cycle at which the pattern passes was found for each corner
 outside CI by sizing/min_cycle.tcl. The search takes the run folder that
 ``signoff sim signoff/sram64x4.toml pattern`` leaves, with the extracted
 macro, and reruns its deck with the cycle replaced, and where asked the
-temperature. It bisects between a cycle that fails and one that passes.
-A run that ngspice voids counts as failing, which can only lengthen the
+temperature. It bisects between a cycle that fails and one that passes
+with the library's bisection (lib/search.tcl), which the reset-recovery
+and setup and hold searches of sections 6.3 and 7 use as well. A run that
+ngspice voids counts as failing, which can only lengthen the
 result. The search assumes a single boundary between failing and passing
 cycles, which it does not prove. The searches of the table ran on the run
 folders of commit fc1e4da, whose layout is that of this revision. The

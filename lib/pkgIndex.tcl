@@ -5,6 +5,7 @@
 package ifneeded maatilekit 0.1 [list apply {{dir} {
     source [file join $dir sizing.tcl]
     source [file join $dir spice.tcl]
+    source [file join $dir search.tcl]
     source [file join $dir cycle.tcl]
     source [file join $dir pattern.tcl]
     package provide maatilekit 0.1

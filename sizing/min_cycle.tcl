@@ -31,46 +31,6 @@ proc maatilekit::cycle_search::verdict {figures} {
 }
 
 # ------------------------------------------------------------------------------
-# Bisection between a failing and a passing period
-# ------------------------------------------------------------------------------
-# trial is a command that takes a period in ns and returns 1 where the
-# pattern passes. Both bounds are tried first, and the search stops after
-# steps halvings. The search assumes one boundary between failing and
-# passing periods, which it cannot prove. It returns the shortest passing
-# period found and the list of trials as {period verdict} pairs.
-
-proc maatilekit::cycle_search::bisect {trial low high steps} {
-    if {!($low < $high)} {
-        error "the lower bound $low ns is not below the upper bound $high ns"
-    }
-    if {![string is integer -strict $steps] || $steps < 1} {
-        error "step count $steps is not a positive whole number"
-    }
-    set trials [list]
-    set passed [{*}$trial $high]
-    lappend trials [list $high $passed]
-    if {!$passed} {
-        error "the trial fails at the upper bound of $high ns"
-    }
-    set passed [{*}$trial $low]
-    lappend trials [list $low $passed]
-    if {$passed} {
-        error "the trial passes at the lower bound of $low ns"
-    }
-    for {set step 0} {$step < $steps} {incr step} {
-        set middle [expr {($low + $high) / 2.0}]
-        set passed [{*}$trial $middle]
-        lappend trials [list $middle $passed]
-        if {$passed} {
-            set high $middle
-        } else {
-            set low $middle
-        }
-    }
-    return [list $high $trials]
-}
-
-# ------------------------------------------------------------------------------
 # One run of the bench at a period
 # ------------------------------------------------------------------------------
 # The sign-off run's deck is copied with its period, and its temperature
@@ -183,14 +143,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     file mkdir $folder
     set trial [list maatilekit::cycle_search::run [dict get $options --source] \
         [dict get $options --deck] $folder [dict get $options --temp]]
-    lassign [maatilekit::cycle_search::bisect $trial [dict get $options --low] \
-        [dict get $options --high] [dict get $options --steps]] shortest trials
-    set lowest_fail [dict get $options --low]
-    foreach entry $trials {
-        lassign $entry period passed
-        if {!$passed && $period > $lowest_fail} {
-            set lowest_fail $period
-        }
-    }
-    puts [format "shortest passing cycle %.4f ns, longest failing %.4f ns" $shortest $lowest_fail]
+    lassign [maatilekit::search::bisect $trial [dict get $options --low] \
+        [dict get $options --high] [dict get $options --steps]] shortest longest
+    puts [format "shortest passing cycle %.4f ns, longest failing %.4f ns" $shortest $longest]
 }

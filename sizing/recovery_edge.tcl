@@ -130,14 +130,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     file mkdir $folder
     set trial [list maatilekit::recovery_edge::run [dict get $options --source] $folder \
         [dict get $options --temp]]
-    lassign [maatilekit::cycle_search::bisect $trial [dict get $options --low] \
-        [dict get $options --high] [dict get $options --steps]] served trials
-    set refused [dict get $options --low]
-    foreach entry $trials {
-        lassign $entry gap passed
-        if {!$passed && $gap > $refused} {
-            set refused $gap
-        }
-    }
+    lassign [maatilekit::search::bisect $trial [dict get $options --low] \
+        [dict get $options --high] [dict get $options --steps]] served refused
     puts [format "shortest gap served %.4f ns, longest refused %.4f ns" $served $refused]
 }

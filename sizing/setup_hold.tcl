@@ -51,51 +51,6 @@ proc maatilekit::setup_hold::applied {figures offset} {
 }
 
 # ------------------------------------------------------------------------------
-# Bisection between a failing and a passing offset
-# ------------------------------------------------------------------------------
-# trial is a command that takes an offset in ns and returns 1 where the
-# bench passes. Larger offsets give the input more time, so the failing
-# bound lies below the passing one. Both bounds are tried first, and the
-# search stops after steps halvings. It assumes one boundary between
-# failing and passing offsets, which it cannot prove. It returns the
-# smallest passing offset, the largest failing one and the trials as
-# {offset verdict} pairs.
-
-proc maatilekit::setup_hold::bisect {trial failing passing steps} {
-    if {![string is double -strict $failing] || ![string is double -strict $passing]} {
-        error "the bounds $failing and $passing are not both numbers"
-    }
-    if {!($failing < $passing)} {
-        error "the failing bound $failing ns is not below the passing bound $passing ns"
-    }
-    if {![string is integer -strict $steps] || $steps < 1} {
-        error "step count $steps is not a positive whole number"
-    }
-    set trials [list]
-    set passed [{*}$trial $passing]
-    lappend trials [list $passing $passed]
-    if {!$passed} {
-        error "the bench fails at the passing bound of $passing ns"
-    }
-    set passed [{*}$trial $failing]
-    lappend trials [list $failing $passed]
-    if {$passed} {
-        error "the bench passes at the failing bound of $failing ns"
-    }
-    for {set step 0} {$step < $steps} {incr step} {
-        set middle [expr {($failing + $passing) / 2.0}]
-        set passed [{*}$trial $middle]
-        lappend trials [list $middle $passed]
-        if {$passed} {
-            set passing $middle
-        } else {
-            set failing $middle
-        }
-    }
-    return [list $passing $failing $trials]
-}
-
-# ------------------------------------------------------------------------------
 # The run's deck
 # ------------------------------------------------------------------------------
 # The sign-off run's deck is copied with its offset, and its temperature
@@ -410,7 +365,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     flush stdout
 
     set trial [list maatilekit::setup_hold::run $source $folder [dict get $options --temp]]
-    lassign [maatilekit::setup_hold::bisect $trial [dict get $options --failing] \
+    lassign [maatilekit::search::bisect $trial [dict get $options --failing] \
         [dict get $options --passing] [dict get $options --steps]] passing failing trials
     puts [format "smallest passing offset %.4f ns in %s" $passing [maatilekit::setup_hold::folder_of $folder $passing]]
     puts [format "largest failing offset %.4f ns in %s" $failing [maatilekit::setup_hold::folder_of $folder $failing]]

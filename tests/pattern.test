@@ -458,36 +458,6 @@ test pattern-deck-12 {a macro without DOUT drivers fails the run or every bit} -
     expr {[maatilekit::spice::figure [maatilekit::spice::figures $output] errors] > 0 ? "fails" : "passes"}
 } -result fails
 
-# ------------------------------------------------------------------------------
-# Cycle search
-# ------------------------------------------------------------------------------
-# A stand-in trial passes at and above a boundary of 6.30 ns.
-
-proc boundary_trial {period} {
-    return [expr {$period >= 6.3}]
-}
-
-test pattern-search-1 {the search closes on the boundary from above} -body {
-    lassign [maatilekit::cycle_search::bisect boundary_trial 4.0 9.0 8] shortest trials
-    list [expr {$shortest >= 6.3 && $shortest - 6.3 < 5.0 / 256 + 1e-9}] [llength $trials]
-} -result {1 10}
-
-test pattern-search-2 {a failing upper bound is refused} -body {
-    maatilekit::cycle_search::bisect boundary_trial 4.0 6.2 4
-} -returnCodes error -result {the trial fails at the upper bound of 6.2 ns}
-
-test pattern-search-3 {a passing lower bound is refused} -body {
-    maatilekit::cycle_search::bisect boundary_trial 6.4 9.0 4
-} -returnCodes error -result {the trial passes at the lower bound of 6.4 ns}
-
-test pattern-search-4 {bounds in the wrong order are refused} -body {
-    maatilekit::cycle_search::bisect boundary_trial 9.0 4.0 4
-} -returnCodes error -result {the lower bound 9.0 ns is not below the upper bound 4.0 ns}
-
-test pattern-search-5 {a step count of zero is refused} -body {
-    maatilekit::cycle_search::bisect boundary_trial 4.0 9.0 0
-} -returnCodes error -result {step count 0 is not a positive whole number}
-
 proc printed {args} {
     return [maatilekit::spice::figures [join $args \n]]
 }

@@ -500,41 +500,6 @@ test setup_hold-applied-3 {an offset 2.1 ps below the one asked for stops the se
 } -returnCodes error -result {the deck applied an offset of 0.3079 ns, not 0.3100 ns}
 
 # ------------------------------------------------------------------------------
-# Bisection
-# ------------------------------------------------------------------------------
-# A stand-in trial passes at and above a boundary of 0.305 ns.
-
-proc boundary_trial {offset} {
-    return [expr {$offset >= 0.305}]
-}
-
-test setup_hold-bisect-1 {the search closes on the boundary in 10 ps} -body {
-    lassign [maatilekit::setup_hold::bisect boundary_trial -1.0 1.56 8] passing failing trials
-    list [format %.4f $passing] [format %.4f $failing] [llength $trials] \
-        [lmap trial [lrange $trials 0 1] {format "%.2f %d" {*}$trial}]
-} -result {0.3100 0.3000 10 {{1.56 1} {-1.00 0}}}
-
-test setup_hold-bisect-2 {a passing bound that fails is refused} -body {
-    maatilekit::setup_hold::bisect boundary_trial -1.0 0.30 4
-} -returnCodes error -result {the bench fails at the passing bound of 0.30 ns}
-
-test setup_hold-bisect-3 {a failing bound that passes is refused} -body {
-    maatilekit::setup_hold::bisect boundary_trial 0.31 1.56 4
-} -returnCodes error -result {the bench passes at the failing bound of 0.31 ns}
-
-test setup_hold-bisect-4 {bounds in the wrong order are refused} -body {
-    maatilekit::setup_hold::bisect boundary_trial 1.56 -1.0 4
-} -returnCodes error -result {the failing bound 1.56 ns is not below the passing bound -1.0 ns}
-
-test setup_hold-bisect-5 {a step count of zero is refused} -body {
-    maatilekit::setup_hold::bisect boundary_trial -1.0 1.56 0
-} -returnCodes error -result {step count 0 is not a positive whole number}
-
-test setup_hold-bisect-6 {a garbled bound is refused} -body {
-    maatilekit::setup_hold::bisect boundary_trial -1.0ns 1.56 4
-} -returnCodes error -result {the bounds -1.0ns and 1.56 are not both numbers}
-
-# ------------------------------------------------------------------------------
 # Trials on a stand-in run folder
 # ------------------------------------------------------------------------------
 # The run folder lies where the sign-off command keeps it, spec/BENCH/CORNER,
