@@ -17,7 +17,9 @@ with an empty HOME, and each table names its run.
 
 The run of ``.ci/run`` on a clean clone of 10459f8, pinned to cores 4 and
 5, printed a CI wall time of 4442 s (74.0 min) and ended with exit
-status 0. Its parts are given below. The sign-off figures are the seconds
+status 0. The commits of the same landing after 10459f8 change only the
+searches' shared bisection, the test suites and the documents, and no
+bench or sign-off check. Its parts are given below. The sign-off figures are the seconds
 that the sign-off command reports for each check. The build and the test
 suites are taken from the times of the files that they wrote.
 
@@ -54,14 +56,16 @@ decba90     2897         the macro with the access bench
 352b267     3620         the pattern bench at three corners, the planted fault
                          alias_address and the test suites two at a time
 8f3d398     3566         nets saved by the benches, alias_address first
-8a56b61     3456         pattern bench 5 % above the shortest cycle, slice
-                         bench nets saved (architecture, section 9)
+8a56b61     3335         pattern bench 5 % above the shortest cycle, slice
+                         bench nets saved
 10459f8     4442         clock gate enabled by CS alone, the setup and hold
                          rows of CS, ADDR, DIN and WE, the reset-recovery
                          rows and the pattern run at ss and -40 C
 ==========  ===========  ======================================================
 
-The run of 352b267 went 20 s past the 60-minute limit that stood then.
+The architecture (section 9) gives 3456 s for another clean-clone run of
+8a56b61 on two cores. The run of 352b267 went 20 s past the 60-minute
+limit that stood then.
 Other simulations ran on the machine's other cores during its test
 suites, which slowed them, and its planted faults ended with
 alias_address, whose three pattern runs then ran after the others. During
