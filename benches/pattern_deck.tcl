@@ -21,7 +21,7 @@ set output  [file join $folder pattern.sp]
 # margin, rounded up to 0.1 ns. The deck picks its corner by the supply,
 # which differs at every corner.
 
-set shortest [dict create ss 7.107 tt 4.695 ff 3.282]
+set shortest [dict create ss 7.1074 tt 4.6953 ff 3.2820]
 set supplies [dict create ss 1.62 tt 1.80 ff 1.98]
 set margin   0.05
 
@@ -203,7 +203,7 @@ if {$period ne ""} {
                   "* cycle plus [format %.0f [expr {100 * $margin}]] %, rounded up to 0.1 ns. A row may give the" \
                   "* period itself, as those at ss and -40 C do." ""
     foreach corner {ss tt ff} {
-        lappend lines [format "* %s  %.2f V  shortest %.3f ns  bench %.1f ns" $corner \
+        lappend lines [format "* %s  %.2f V  shortest %.4f ns  bench %.1f ns" $corner \
             [dict get $supplies $corner] [dict get $shortest $corner] [bench_period $corner]]
     }
     set low  [expr {([dict get $supplies ss] + [dict get $supplies tt]) / 2.0}]

@@ -495,7 +495,7 @@ the stand-in core.
        10.3 ns, over the plan's 10 ns.
      - medium
      - Fixed with row M-A, without a change to the reset chain. The
-       shortest cycle at ss is now 7.995 ns at -40 C, and the cycle to use
+       shortest cycle at ss is now 7.9948 ns at -40 C, and the cycle to use
        at ss is 8.8 ns. The reset chain's delay still does not track the
        array.
      - Cycle searches at the four points outside CI (macro datasheet,

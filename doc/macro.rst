@@ -579,10 +579,10 @@ results are listed below.
 Corner     Temp    Longest       Shortest      Bench       Earlier
            (C)     failing (ns)  passing (ns)  cycle (ns)  control (ns)
 =========  ======  ============  ============  ==========  ==============
-tt         27      4.685         4.695         5.0         5.616
-ss         125     7.094         7.107         7.5         8.450
-ff         -40     3.275         3.282         3.5         3.950
-ss         -40     7.982         7.995         8.8         9.359
+tt         27      4.6852        4.6953        5.0         5.616
+ss         125     7.0943        7.1074        7.5         8.450
+ff         -40     3.2750        3.2820        3.5         3.950
+ss         -40     7.9818        7.9948        8.8         9.359
 =========  ======  ============  ============  ==========  ==============
 
 Each search was started as ``tclsh sizing/min_cycle.tcl --source RUN
@@ -591,6 +591,11 @@ run folder of its corner. The lower bounds are the shortest passing
 cycles of a first set of searches on commit 4d428ad, whose hold gate was
 an or2_1 (tt 4.675, ss 7.081, ff 3.275 and ss at -40 C 7.969 ns). All
 four failed on the layout with the or2_4, so the searches were run again.
+The boundary lies between the two figures of each row, so no cycle inside
+that gap may be taken as passing. A one-step search at tt on the run
+folder of the CI run of commit 10459f8, with the bounds 4.685 and
+4.695 ns, failed its upper bound with two wrong bits, which places the
+boundary at tt between 4.6950 and 4.6953 ns.
 
 =========  ======================================================
 Corner     Further options
@@ -712,7 +717,7 @@ read stays inside the 6 ns of the access row.
 The pattern search and the recovery search of section 6.3 find the
 shortest spacing at which an edge is served with two different decks. At
 ff and -40 C the recovery bench serves its second edge from a gap of
-3.0823 ns, and the pattern passes from 3.282 ns, 6.5 % longer. The
+3.0823 ns, and the pattern passes from 3.2820 ns, 6.5 % longer. The
 pattern asks more of each edge than the recovery bench does, because
 every one of its 32 cycles must be served at that spacing and its reads
 must end by the next edge, and both searches take their own step. The

@@ -1,9 +1,9 @@
 # ------------------------------------------------------------------------------
-# search.tcl   bisection between a failing and a passing bench value
+# search.tcl   bisection and run decks of the bench searches
 # ------------------------------------------------------------------------------
 
 namespace eval maatilekit::search {
-    namespace export bisect
+    namespace export bisect replace parameter read_run point_at
 }
 
 # ------------------------------------------------------------------------------
@@ -50,4 +50,54 @@ proc maatilekit::search::bisect {trial failing passing steps} {
         }
     }
     return [list $passing $failing $trials]
+}
+
+# ------------------------------------------------------------------------------
+# Decks of a sign-off run folder
+# ------------------------------------------------------------------------------
+# A search reruns the deck that the sign-off command left in a run folder,
+# beside the extracted cells it includes. Each replaced line must appear
+# exactly once.
+
+proc maatilekit::search::replace {text pattern line} {
+    set count [regsub -all -line $pattern $text $line text]
+    if {$count != 1} {
+        error "the deck holds $count lines matching '$pattern', not one"
+    }
+    return $text
+}
+
+# The sign-off command writes a row's value of a parameter before and after
+# the bench's own line, so every line of the parameter is replaced.
+
+proc maatilekit::search::parameter {text name value} {
+    set count [regsub -all -line "^\\.param $name\\s*=.*\$" $text ".param $name = $value" text]
+    if {$count < 1} {
+        error "the deck holds no line of the parameter $name"
+    }
+    return $text
+}
+
+proc maatilekit::search::read_run {source} {
+    foreach name {run.sp cells.spice} {
+        if {![file readable [file join $source $name]]} {
+            error "[file join $source $name] is missing"
+        }
+    }
+    set handle [open [file join $source run.sp] r]
+    set deck [read $handle]
+    close $handle
+    return $deck
+}
+
+# The deck's include of its cells is made absolute, so that it runs in
+# another folder, and its temperature is replaced where one is given.
+
+proc maatilekit::search::point_at {deck source temp} {
+    set deck [replace $deck {^\.include cells\.spice$} \
+        ".include \"[file normalize [file join $source cells.spice]]\""]
+    if {$temp ne ""} {
+        set deck [replace $deck {^\.temp .*$} ".temp $temp"]
+    }
+    return $deck
 }

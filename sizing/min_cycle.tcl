@@ -40,14 +40,6 @@ proc maatilekit::cycle_search::verdict {figures} {
 # Nets inside the extracted macro are flat there, so the dots of a path
 # below xdut become underscores, as the sign-off command writes them.
 
-proc maatilekit::cycle_search::replace {text pattern line} {
-    set count [regsub -all -line $pattern $text $line text]
-    if {$count != 1} {
-        error "the deck holds $count lines matching '$pattern', not one"
-    }
-    return $text
-}
-
 proc maatilekit::cycle_search::splice {deck bench} {
     set marker ".include cells.spice\n"
     set index [string first $marker $deck]
@@ -70,25 +62,15 @@ proc maatilekit::cycle_search::splice {deck bench} {
 }
 
 proc maatilekit::cycle_search::run {source bench folder temp period} {
-    foreach name {run.sp cells.spice} {
-        if {![file readable [file join $source $name]]} {
-            error "[file join $source $name] is missing"
-        }
-    }
-    set handle [open [file join $source run.sp] r]
-    set deck [read $handle]
-    close $handle
+    set deck [maatilekit::search::read_run $source]
     if {$bench ne ""} {
         set handle [open $bench r]
         set deck [splice $deck [read $handle]]
         close $handle
     }
-    set deck [replace $deck {^\.param period = .*$} [format ".param period = %.4fn" $period]]
-    set deck [replace $deck {^\.include cells\.spice$} \
-        ".include \"[file normalize [file join $source cells.spice]]\""]
-    if {$temp ne ""} {
-        set deck [replace $deck {^\.temp .*$} ".temp $temp"]
-    }
+    set deck [maatilekit::search::replace $deck {^\.param period = .*$} \
+        [format ".param period = %.4fn" $period]]
+    set deck [maatilekit::search::point_at $deck $source $temp]
 
     # A run that ngspice voids counts as failing, which can only lengthen
     # the shortest cycle found.

@@ -4,7 +4,9 @@
 # ------------------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here min_cycle.tcl]
+set root [file dirname $here]
+lappend auto_path [file join $root lib]
+package require maatilekit
 
 namespace eval maatilekit::recovery_edge {
     variable figures {errors served gated word edge_after_reset_ns t_gclk1_ns}
@@ -58,24 +60,9 @@ proc maatilekit::recovery_edge::number {parsed name} {
 # bench's own line. The temperature is replaced where one is given.
 
 proc maatilekit::recovery_edge::deck {source gap temp} {
-    foreach name {run.sp cells.spice} {
-        if {![file readable [file join $source $name]]} {
-            error "[file join $source $name] is missing"
-        }
-    }
-    set handle [open [file join $source run.sp] r]
-    set text [read $handle]
-    close $handle
-    set count [regsub -all -line {^\.param gap\s*=.*$} $text [format ".param gap = %.4fn" $gap] text]
-    if {$count < 1} {
-        error "the deck holds no line of the parameter gap"
-    }
-    set text [maatilekit::cycle_search::replace $text {^\.include cells\.spice$} \
-        ".include \"[file normalize [file join $source cells.spice]]\""]
-    if {$temp ne ""} {
-        set text [maatilekit::cycle_search::replace $text {^\.temp .*$} ".temp $temp"]
-    }
-    return $text
+    set text [maatilekit::search::read_run $source]
+    set text [maatilekit::search::parameter $text gap [format %.4fn $gap]]
+    return [maatilekit::search::point_at $text $source $temp]
 }
 
 proc maatilekit::recovery_edge::run {source folder temp gap} {

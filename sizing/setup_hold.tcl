@@ -54,15 +54,9 @@ proc maatilekit::setup_hold::applied {figures offset} {
 # The run's deck
 # ------------------------------------------------------------------------------
 # The sign-off run's deck is copied with its offset, and its temperature
-# where one is given, replaced. Each replaced line must appear exactly once.
-
-proc maatilekit::setup_hold::replace {text pattern line} {
-    set count [regsub -all -line $pattern $text $line text]
-    if {$count != 1} {
-        error "the deck holds $count lines matching '$pattern', not one"
-    }
-    return $text
-}
+# where one is given, replaced. Each replaced line must appear exactly once,
+# as in a run folder of signoff sim. A row's run folder, which holds the
+# row's offset on two more lines, is refused.
 
 # The sign-off command keeps each run in spec/BENCH/CORNER and drops the
 # deck's comments, so the bench is named by the folder and its count of bit
@@ -101,21 +95,10 @@ proc maatilekit::setup_hold::folder_of {folder offset} {
 }
 
 proc maatilekit::setup_hold::deck_text {source temp offset} {
-    foreach name {run.sp cells.spice} {
-        if {![file readable [file join $source $name]]} {
-            error "[file join $source $name] is missing"
-        }
-    }
-    set handle [open [file join $source run.sp] r]
-    set deck [read $handle]
-    close $handle
-    set deck [replace $deck {^\.param offset\s*=.*$} [format ".param offset = %.4f" $offset]]
-    set deck [replace $deck {^\.include cells\.spice$} \
-        ".include \"[file normalize [file join $source cells.spice]]\""]
-    if {$temp ne ""} {
-        set deck [replace $deck {^\.temp .*$} ".temp $temp"]
-    }
-    return $deck
+    set deck [maatilekit::search::read_run $source]
+    set deck [maatilekit::search::replace $deck {^\.param offset\s*=.*$} \
+        [format ".param offset = %.4f" $offset]]
+    return [maatilekit::search::point_at $deck $source $temp]
 }
 
 # ------------------------------------------------------------------------------

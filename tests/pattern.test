@@ -596,7 +596,7 @@ test pattern-trial-4 {the period and temperature of the run are the ones asked f
 } -output "*pass*" -match glob -result {6.25 1}
 
 test pattern-replace-1 {a deck without the period line is refused} -body {
-    maatilekit::cycle_search::replace "* deck\n.temp 27\n" {^\.param period = .*$} ".param period = 5n"
+    maatilekit::search::replace "* deck\n.temp 27\n" {^\.param period = .*$} ".param period = 5n"
 } -returnCodes error -result {the deck holds 0 lines matching '^\.param period = .*$', not one}
 
 cleanupTests

@@ -79,4 +79,74 @@ test search-bisect-11 {a trial that errs stops the search} -body {
     maatilekit::search::bisect broken_trial 4.0 9.0 4
 } -returnCodes error -result {ngspice did not start}
 
+# ------------------------------------------------------------------------------
+# Decks of a run folder
+# ------------------------------------------------------------------------------
+
+set folder [scratch search]
+
+proc run_folder {name files} {
+    set path [file join $::folder $name]
+    file delete -force $path
+    file mkdir $path
+    foreach {file text} $files {
+        set handle [open [file join $path $file] w]
+        puts -nonewline $handle $text
+        close $handle
+    }
+    return $path
+}
+
+set run_deck "* run at ss\n.temp 125\n.include cells.spice\n.param period = 8n\n.end\n"
+
+test search-deck-1 {the deck is read, pointed at its cells and its temperature replaced} -body {
+    set source [run_folder whole [list run.sp $run_deck cells.spice "* cells\n"]]
+    set deck [maatilekit::search::point_at [maatilekit::search::read_run $source] $source -40]
+    list [string match "*\n.temp -40\n*" $deck] \
+        [string match "*.include \"[file join $source cells.spice]\"*" $deck] \
+        [string match "*.temp 125*" $deck]
+} -result {1 1 0}
+
+test search-deck-2 {an empty temperature keeps the run's own} -body {
+    set source [run_folder whole [list run.sp $run_deck cells.spice "* cells\n"]]
+    set deck [maatilekit::search::point_at [maatilekit::search::read_run $source] $source ""]
+    string match "*\n.temp 125\n*" $deck
+} -result 1
+
+test search-deck-3 {a run folder without its cells fails} -body {
+    set source [run_folder bare [list run.sp $run_deck]]
+    maatilekit::search::read_run $source
+} -returnCodes error -match glob -result {*bare/cells.spice is missing}
+
+test search-deck-4 {a run folder without its deck fails} -body {
+    set source [run_folder empty [list cells.spice "* cells\n"]]
+    maatilekit::search::read_run $source
+} -returnCodes error -match glob -result {*empty/run.sp is missing}
+
+test search-deck-5 {a line that is not there fails} -body {
+    maatilekit::search::replace $run_deck {^\.param offset = .*$} ".param offset = 0.3"
+} -returnCodes error -result {the deck holds 0 lines matching '^\.param offset = .*$', not one}
+
+test search-deck-6 {a line that stands twice fails} -body {
+    maatilekit::search::replace "$run_deck.temp 27\n" {^\.temp .*$} ".temp -40"
+} -returnCodes error -result {the deck holds 2 lines matching '^\.temp .*$', not one}
+
+test search-deck-7 {a deck without a temperature line fails where one is given} -body {
+    set source [run_folder whole [list run.sp $run_deck cells.spice "* cells\n"]]
+    maatilekit::search::point_at "* run\n.include cells.spice\n" $source -40
+} -returnCodes error -result {the deck holds 0 lines matching '^\.temp .*$', not one}
+
+test search-deck-8 {every line of a parameter is replaced} -body {
+    set text ".param offset=0.27\n.param offset = 1.000\n* bench\n.param offset=0.27\n"
+    maatilekit::search::parameter $text offset 0.3000
+} -result ".param offset = 0.3000\n.param offset = 0.3000\n* bench\n.param offset = 0.3000\n"
+
+test search-deck-9 {a parameter that is not there fails} -body {
+    maatilekit::search::parameter $run_deck offset 0.3000
+} -returnCodes error -result {the deck holds no line of the parameter offset}
+
+test search-deck-10 {a parameter whose name only begins the same is left} -body {
+    maatilekit::search::parameter ".param offsets = 2\n.param offset = 1\n" offset 0.5
+} -result ".param offsets = 2\n.param offset = 0.5\n"
+
 cleanupTests

@@ -264,7 +264,7 @@ proc stand_deck {input figure macro {offset ""} args} {
     set text [join [list [lindex $lines 0] ".temp 27" ".param vdd=1.80" \
         ".include \"$macro\"" [join [lrange $lines 1 end] \n]] \n]
     if {$offset ne ""} {
-        set text [maatilekit::setup_hold::replace $text {^\.param offset = .*$} ".param offset = $offset"]
+        set text [maatilekit::search::replace $text {^\.param offset = .*$} ".param offset = $offset"]
     }
     foreach {old new} $args {
         if {[string first $old $text] < 0} {
