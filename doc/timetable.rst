@@ -17,11 +17,9 @@ with an empty HOME, and each table names its run.
 
 The run of ``.ci/run`` on a clean clone of 10459f8, pinned to cores 4 and
 5, printed a CI wall time of 4442 s (74.0 min) and ended with exit
-status 0. The commits of the same landing after 10459f8 change only the
-searches' shared bisection, the test suites and the documents, and no
-bench or sign-off check. Its parts are given below. The sign-off figures are the seconds
-that the sign-off command reports for each check. The build and the test
-suites are taken from the times of the files that they wrote.
+status 0. Its parts are given below. The sign-off figures are the
+seconds that the sign-off command reports for each check. The build and
+the test suites are taken from the times of the files that they wrote.
 
 =====================================  ===========  ============================
 Part                                   Time (s)     Source
@@ -61,17 +59,25 @@ decba90     2897         the macro with the access bench
 10459f8     4442         clock gate enabled by CS alone, the setup and hold
                          rows of CS, ADDR, DIN and WE, the reset-recovery
                          rows and the pattern run at ss and -40 C
+7bc130a     4273         one bisection and run-deck reader for the searches,
+                         with its tests
 ==========  ===========  ======================================================
 
 The architecture (section 9) gives 3456 s for another clean-clone run of
 8a56b61 on two cores. The run of 352b267 went 20 s past the 60-minute
-limit that stood then.
-Other simulations ran on the machine's other cores during its test
-suites, which slowed them, and its planted faults ended with
-alias_address, whose three pattern runs then ran after the others. During
-the run of 10459f8 the access-stage runs of the macro datasheet (section
-8) ran on cores 0 to 2 for about 2 minutes near the end of the test
-suites and for half a minute of the spec check.
+limit that stood then. Other simulations ran on the machine's other cores
+during its test suites, which slowed them, and its planted faults ended
+with alias_address, whose three pattern runs then ran after the others.
+During the run of 10459f8 the access-stage runs of the macro datasheet
+(section 8) ran on cores 0 to 2 for about 2 minutes near the end of the
+test suites and for half a minute of the spec check.
+
+The run of 7bc130a, made the same way while a setup and hold search ran
+on core 3 for its first 7 minutes, took 23 s for the build, 801 s for the test suites, 2682 s for the
+spec check and 766 s for the faults check. Its code differs from that of
+10459f8 only in the searches run outside CI, their tests, and comment
+lines of benches/pattern.sp, so its spec check ran the same decks, and
+its 168 s less shows the spread between two runs of the same benches.
 
 3 Benches
 =========

@@ -56,8 +56,8 @@ proc maatilekit::search::bisect {trial failing passing steps} {
 # Decks of a sign-off run folder
 # ------------------------------------------------------------------------------
 # A search reruns the deck that the sign-off command left in a run folder,
-# beside the extracted cells it includes. Each replaced line must appear
-# exactly once.
+# beside the extracted cells it includes. A line that replace rewrites must
+# appear exactly once.
 
 proc maatilekit::search::replace {text pattern line} {
     set count [regsub -all -line $pattern $text $line text]
@@ -79,14 +79,10 @@ proc maatilekit::search::parameter {text name value} {
 }
 
 proc maatilekit::search::read_run {source} {
-    foreach name {run.sp cells.spice} {
-        if {![file readable [file join $source $name]]} {
-            error "[file join $source $name] is missing"
-        }
+    set deck [maatilekit::sizing::text [file join $source run.sp]]
+    if {![file readable [file join $source cells.spice]]} {
+        error "[file join $source cells.spice] is missing"
     }
-    set handle [open [file join $source run.sp] r]
-    set deck [read $handle]
-    close $handle
     return $deck
 }
 
