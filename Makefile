@@ -57,6 +57,7 @@ benches:
 	tclsh benches/slice_deck.tcl
 	tclsh benches/decode_deck.tcl
 	tclsh benches/access_deck.tcl
+	tclsh benches/access_deck.tcl --split 1
 	tclsh benches/pattern_deck.tcl
 	tclsh benches/recovery_deck.tcl
 	tclsh benches/timing_deck.tcl

@@ -21,7 +21,7 @@ set output  [file join $folder pattern.sp]
 # margin, rounded up to 0.1 ns. The deck picks its corner by the supply,
 # which differs at every corner.
 
-set shortest [dict create ss 7.1074 tt 4.6953 ff 3.2820]
+set shortest [dict create ss 7.1156 tt 4.7031 ff 3.2812]
 set supplies [dict create ss 1.62 tt 1.80 ff 1.98]
 set margin   0.05
 
@@ -47,48 +47,51 @@ set timing [dict create \
 # Cycles
 # ------------------------------------------------------------------------------
 # Each cycle is an operation, an address and, for a write or a deselected
-# edge, the data. The corner words 0, 3, 60 and 63 are written with 0101,
-# read, written with 1010 and read again. For each address bit one word
-# next to a corner word in that bit alone is written with the other data
-# after the corner word and before its read, so that a lost or joined
-# address bit returns the neighbour's data. Cycle 16 is an edge with CS low
+# edge, the data. The corner words 0 and 60 are written with 0101 and 3 and
+# 63 with 1010, read, written with the complement and read again. For each
+# address bit one word next to another in that bit alone is written with
+# the other data after it and before its read, so that a lost or joined
+# address bit returns the neighbour's data. Words 1 and 9 of column 1 and
+# 62 and 2 of column 2 hold opposite data, so that every column select and
+# data path reads both values in every bit. Cycle 18 is an edge with CS low
 # and WE high, to word 44 with the complement of what words 0 and 44 hold,
-# and both words are read again later. Consecutive reads return
-# complementary words, so that every read changes every DOUT bit.
+# and both words are read again later. The read of cycle 16 returns the
+# word that DOUT already holds, and every other read changes every DOUT
+# bit.
 
 set cycles {
     {write    0 0x5}
-    {write    3 0x5}
+    {write    3 0xA}
     {write   60 0x5}
-    {write   63 0x5}
+    {write   63 0xA}
     {write    1 0xA}
-    {write   59 0xA}
+    {write   62 0xA}
+    {write   59 0x5}
     {write   44 0xA}
-    {read     0}
     {read     1}
+    {read     0}
+    {read    62}
+    {read    60}
     {read    63}
     {read    59}
-    {read    60}
-    {read    44}
     {read     3}
+    {read    44}
     {write    0 0xA}
     {deselect 44 0x5}
-    {write    3 0xA}
+    {write    3 0x5}
     {write   60 0xA}
-    {write   63 0xA}
-    {write   61 0x5}
-    {write   11 0x5}
+    {write   63 0x5}
+    {write    2 0x5}
+    {write    9 0x5}
     {write   32 0x5}
-    {write   56 0x5}
-    {read     0}
-    {read    32}
-    {read    44}
-    {read    61}
-    {read    63}
-    {read    11}
     {read     3}
-    {read    56}
+    {read     0}
+    {read    63}
+    {read    44}
+    {read     2}
     {read    60}
+    {read     9}
+    {read     1}
 }
 set corners {0 3 60 63}
 
@@ -143,9 +146,10 @@ proc bench_period {corner} {
 # Expected reads
 # ------------------------------------------------------------------------------
 
-set plan       [maatilekit::pattern::plan $cycles $corners $bits [expr {$rows * $columns}]]
+set plan       [maatilekit::pattern::plan $cycles $corners $bits [expr {$rows * $columns}] $columns]
 set reads      [dict get $plan reads]
 set rereads    [dict get $plan rereads]
+set same       [dict get $plan same]
 
 # ------------------------------------------------------------------------------
 # Piecewise-linear sources
@@ -254,7 +258,9 @@ lappend lines "let supply          = v(vpwr)\[0\]" \
               "let t_read_ns       = -1e6" \
               "let ungated         = 0" \
               "let t_gclk_ns       = -1e6" \
-              "let t_gclk_least_ns = 1e6" ""
+              "let t_gclk_least_ns = 1e6" \
+              "let dout_high_least   = supply" \
+              "let dout_low_greatest = 0" ""
 if {$probes} {
     lappend lines "let t_reset_ns      = -1e6" ""
 }
@@ -277,14 +283,20 @@ lappend lines "let t_cycle_ns = 1e9*(clock$count - clock1)/[expr {$count - 1}]" 
 # Checks of each cycle
 # ------------------------------------------------------------------------------
 # A read is right where every DOUT bit stands beyond 90 % of its level at
-# the next edge. In a write or a deselected edge after the first read every
-# DOUT bit must stay beyond 90 % of the level of the last read for the
-# whole cycle. The reads of the two words of a deselected edge count as
-# deselect errors as well.
+# the next edge and stays there for the rest of its window. The window runs
+# to the next edge from the edge itself where the bit already stood beyond
+# that level, and otherwise from its first crossing of it, so that a bit
+# that swings away and back inside a read is wrong. The least value over
+# the whole windows of bits read as one and the greatest over those read as
+# zero are printed in % of the supply. A window that starts at a crossing
+# starts at the level itself, so it is judged but not printed. In a write
+# or a deselected edge after the first read every DOUT bit must stay
+# beyond 90 % of the level of the last read for the whole cycle. The reads
+# of the two words of a deselected edge count as deselect errors as well.
 # Each sample starts at a failing level, so that a missing net counts. A
-# read after the first is timed at its first crossing of half supply after
-# the edge, because ngspice refused the last crossing inside a window of a
-# 2 ns cycle ("out of interval") although the bit changed inside it.
+# read that changes DOUT is timed at its first crossing of half supply
+# after the edge, because ngspice refused the last crossing inside a window
+# of a 2 ns cycle ("out of interval") although the bit changed inside it.
 
 set latch  ""
 set number 0
@@ -317,29 +329,59 @@ foreach entry $cycles {
 
     set value [lindex $reads [lsearch -index 0 $reads $number] 2]
     set counted [expr {$number in $rereads}]
+    if {$number in $same} {
+        lappend lines "* DOUT already holds this word, so no bit may leave its level." ""
+    }
     for {set index 0} {$index < $bits} {incr index} {
         set name   read${number}_$index
         set dout   v(dout$index)
         set rising [bit $value $index]
+        if {$rising} {
+            set level   level_high
+            set outside lt
+            set measure min
+            set worst   dout_high_least
+            set sense   rise
+        } else {
+            set level   level_low
+            set outside gt
+            set measure max
+            set worst   dout_low_greatest
+            set sense   fall
+        }
+        set inside [expr {$rising ? "gt" : "lt"}]
         lappend lines "let $name = [expr {$rising ? 0 : {supply}}]" \
                       "let start$name = [expr {$rising ? {supply} : 0}]" \
+                      "let window$name = [expr {$rising ? 0 : {supply}}]" \
+                      "let wrong = 0" \
                       "meas tran $name find $dout at=\$&clock$next" \
                       "meas tran start$name find $dout at=\$&clock$number" \
-                      "let bits_checked = bits_checked + 1"
-        if {$rising} {
-            set right "$name gt level_high"
-            set timed "start$name lt level_low and $name gt level_high"
-        } else {
-            set right "$name lt level_low"
-            set timed "start$name gt level_high and $name lt level_low"
-        }
-        lappend lines "if not ($right)" "  let errors = errors + 1"
+                      "let bits_checked = bits_checked + 1" \
+                      "if $name $outside $level" "  let wrong = 1" "end" \
+                      "if start$name $inside $level" \
+                      "  meas tran window$name $measure $dout $window" \
+                      "  if window$name $outside $worst" "    let $worst = window$name" "  end" \
+                      "else" \
+                      "  if $name $inside $level" \
+                      "    meas tran settle$name when $dout=\$&$level $sense=1 td=\$&clock$number" \
+                      "    meas tran window$name $measure $dout from=\$&settle$name to=\$&clock$next" \
+                      "  else" \
+                      "    meas tran window$name $measure $dout $window" \
+                      "  end" \
+                      "end" \
+                      "if window$name $outside $level" "  let wrong = 1" "end" \
+                      "if wrong eq 1" "  let errors = errors + 1"
         if {$counted} {
             lappend lines "  let deselect_errors = deselect_errors + 1"
         }
         lappend lines "end"
-        if {$latch eq ""} {
+        if {$latch eq "" || $number in $same} {
             continue
+        }
+        if {$rising} {
+            set timed "start$name lt level_low and $name gt level_high"
+        } else {
+            set timed "start$name gt level_high and $name lt level_low"
         }
         lappend lines "if $timed" \
                       "  meas tran edge$name when $dout=\$&level_half [expr {$rising ? "rise" : "fall"}]=1 td=\$&clock$number" \
@@ -436,12 +478,15 @@ lappend lines ""
 
 lappend lines $rule "* Figures" $rule
 lappend lines "* The slowest read is printed only when every DOUT bit of every read after" \
-              "* the first changed inside its cycle." ""
-lappend lines "print errors bits_checked deselect_errors t_cycle_ns" \
+              "* the first that changes DOUT changed inside its cycle." ""
+set timed [expr {([llength $reads] - 1 - [llength $same]) * $bits}]
+lappend lines "let dout_high_least_pct   = 100*dout_high_least/supply" \
+              "let dout_low_greatest_pct = 100*dout_low_greatest/supply" \
+              "print errors bits_checked deselect_errors dout_high_least_pct dout_low_greatest_pct" \
               "if untimed eq 0" \
               "  print t_read_ns" \
               "else" \
-              "  echo \"slowest read: \$&untimed of [expr {([llength $reads] - 1) * $bits}] DOUT edges were not found in their cycles\"" \
+              "  echo \"slowest read: \$&untimed of $timed DOUT edges were not found in their cycles\"" \
               "end" \
               "if ungated eq 0" \
               "  print t_gclk_ns gclk_spread_ns"

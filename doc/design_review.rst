@@ -22,7 +22,8 @@ registered), made with ngspice probes of the macro schematic. M8 to M11
 come from a second reading of the control as built, made the same way.
 M12, M13 and P3 were found in building the pattern bench and searching
 the shortest cycle on the extracted macro. M-A is the finding of the
-review of the macro that joins M8, M9 and M12. M14 comes from building its
+review of the macro that joins M8, M9 and M12, and M-B to M-E are the
+other findings of that review. M14 comes from building its
 fix, and the rows from M15 on from one reviewer's reading of the control
 that the fix gave, made with ngspice probes of the macro schematic and
 the stand-in core.
@@ -501,7 +502,8 @@ the stand-in core.
      - Cycle searches at the four points outside CI (macro datasheet,
        section 6.2), and the rows pattern_cold, pattern_checked_cold and
        deselect_errors_cold at ss and -40 C at 8.8 ns in CI. The row
-       cycle_time still holds the bench's period at ss and 125 C only.
+       cycle_ready holds the return of the cycle flop's reset at every
+       point since the fix of row M-B.
    * - M-A
      - The enable CE = CS AND NOT ACTIVE AND RST_B of the dlclkp_4 latch
        changed while the latch was open, so a late CE moved GCLK. (a) At
@@ -618,6 +620,77 @@ the stand-in core.
        taken from ACTIVE alone, without its WLGO term, was not planted.
      - tests/control.test, tests/pattern.test and tests/access_stages.test
        in CI.
+   * - M-B
+     - The 32 cycles of the pattern bench addressed words 0, 1, 3, 11, 32,
+       44, 56, 59, 60, 61 and 63, so ADDR[1:0] was never 10 and a fault in
+       column 2's own select or data path passed the pattern rows. The row
+       cycle_time printed the period of the deck's own CLK source, so it
+       held whatever the macro did.
+     - high
+     - The cycle list now writes and reads words 62 and 2 of column 2
+       with 1010 and 0101, and words 1 and 9 of column 1 likewise, and the
+       generator refuses a list in which any column is not read with both
+       values in every bit. The corner words, a neighbour in every address
+       bit and the deselected edge stay, in 32 cycles. cycle_time is
+       replaced by cycle_ready, the latest return of the cycle flop's
+       reset (RST_B, now labelled in the top cell) after CLK in the access
+       bench, held to at most 10 ns at every point. The row
+       cycle_ready_search compares it once with the shortest-cycle search
+       at ff and -40 C.
+     - Rows pattern and pattern_checked at each corner, pattern_cold and
+       pattern_checked_cold at ss and -40 C at 8.8 ns, cycle_ready and
+       cycle_ready_search in CI. Tests pattern-plan-14 and -15 (a column
+       read with one value is refused) and access-ready-1 and -2. No
+       planted fault in column 2's path is run.
+   * - M-C
+     - The access bench timed the last DOUT crossing and the pattern bench
+       read DOUT at the next edge, both on reads of complemented data, so
+       a DOUT that swung away and back within a read failed no row (row
+       M11).
+     - medium
+     - The pattern bench reads word 44 (1010) in cycle 16 right after word
+       3 (1010), and judges every read bit over its window, to the next
+       edge from the edge where the bit already stood at its level and
+       otherwise from its first crossing of it, against 90 % of the supply
+       for a one and 10 % for a zero. The least one and greatest zero over
+       the whole windows are printed.
+     - Rows pattern, pattern_cold and their checked rows in CI, and tests
+       pattern-deck-22 to -29 (dips to 89 % and 91 %, lifts to 11 % and
+       9 %, in the same-value read and in a read that changes DOUT, and
+       the least and greatest found in either bit order).
+   * - M-D
+     - 40 fixed-seed samples of the access bench at ss, 1.62 V and 125 C
+       gave a least data-line split at SAE of mean 101.8 mV, sigma
+       20.3 mV and lowest 52.5 mV, with 13 samples below the stretch row's
+       90 mV. SAE fires 0.29 ns after the word line there, by gate delays
+       that do not follow the cell's read current.
+     - medium
+     - The split bench (the access bench without its write) gives the
+       stretch row split_mismatch, mean less three sigma over 10 samples
+       at ss and 125 C, with every read held right. A draw of 40 samples
+       gave a mean less three sigma of 30.3 mV and no wrong bit, and a
+       read margin of 3.3 sigma for the worst bit of word 21 against the
+       amplifier's offset. The weak-cell study found no read wrong up to
+       6 sigma of the cell with an amplifier free of offset, so SAE is
+       not moved in this revision. A 5-sigma cell needs SAE 0.53 ns after
+       the word line at ss and 125 C and 0.57 ns at -40 C for 90 mV,
+       which the replica-bitline timer of the next release must give.
+     - Rows split_mismatch (stretch), split_reads_mismatch and
+       split_checked_mismatch in CI. The 40-sample draw and the weak-cell
+       study (doc/studies/weak_cell.tcl) outside CI (macro datasheet,
+       sections 9.3 and 9.4). The read yield is stated for bits placed
+       like those of word 21 only.
+   * - M-E
+     - CI on two cores took 3456 s for 8a56b61, at the edge of its budget,
+       with the sleep benches and the views' checks still to come.
+     - medium
+     - Every bench that reads the macro from initial conditions now holds
+       only the high node of each cell in the operating point, because
+       ngspice clears a matrix row per held node at every iteration. That
+       cut the operating point of one access run at ss and 125 C from
+       35.0 s to 15.8 s of matrix loads. The split bench leaves out the
+       access bench's write. No row, corner or sample was dropped.
+     - The timetable (doc/timetable.rst), which names this landing's run.
    * - P3
      - A bench that sets initial conditions or reads nets inside the
        macro cannot run when a planted fault changes the layout, because

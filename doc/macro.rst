@@ -296,11 +296,18 @@ Cycle  CLK (ns)     Operation
 3      21.0         read word 42 (row 10, column 2), which holds 1010
 =====  ===========  ==========================================================
 
-Every storage node, the output latch and the cycle flop start from initial
-conditions. RST_B is held low in the operating point too, because a level
-forced on ACTIVE alone leaves the flop's inner latches free, and the flop
-could then start a cycle before the first edge. Each DOUT bit makes one
-rising and one falling edge. The bench prints the figures below.
+Every storage cell, the output latch and the cycle flop start from
+initial conditions. Of each cell only the node that stands high is held
+in the operating point, because ngspice clears one matrix row for every
+held node at every iteration of the operating point. In runs of the
+access deck at ss and 125 C outside CI, cut to 0.2 ns of transient, the
+matrix loads took 35.0 s with both nodes of every cell held, 15.8 s with
+one and 1.1 s with none. A missing node still fails the run,
+because ngspice refuses a held high level on a node that does not exist.
+RST_B is held low in the operating point too, because a level forced on
+ACTIVE alone leaves the flop's inner latches free, and the flop could
+then start a cycle before the first edge. Each DOUT bit makes one rising
+and one falling edge. The bench prints the figures below.
 
 =============  ==================================================================
 Figure         Meaning
@@ -319,6 +326,8 @@ precharge_gap  that word line falling through 50 % to PCH_B falling through
 _ns            50 %
 decode_margin  WLEN rising through 50 % after the last predecoded line of the
 _ns            third cycle's new address crosses 50 %
+t_ready_ns     CLK at 50 % to RST_B's return through 50 % after its fall, the
+               greater over the write and the first read
 =============  ==================================================================
 
 An edge is timed only where the bit stands on its old side of 10 % and
@@ -484,27 +493,33 @@ cycle and every DOUT carries 20 fF. The cycles are listed below.
 ======  ============  =====================================================
 Cycle   Operation     Purpose
 ======  ============  =====================================================
-1-4     write 0101    corner words 0, 3, 60 and 63
-5-7     write 1010    words 1, 59 and 44, next to a corner word in ADDR0,
-                      ADDR2 and ADDR4 alone
-8-14    read          words 0, 1, 63, 59, 60, 44 and 3
-15      write 1010    word 0
-16      deselected    CS low, WE high, word 44, data 0101
-17-19   write 1010    corner words 3, 60 and 63
-20-23   write 0101    words 61, 11, 32 and 56, next to a corner word in
-                      ADDR1, ADDR3, ADDR5 and ADDR2 alone
-24-32   read          words 0, 32, 44, 61, 63, 11, 3, 56 and 60
+1-4     write         corner words 0 and 60 with 0101, 3 and 63 with 1010
+5-8     write         words 1 (1010), 62 (1010), 59 (0101) and 44 (1010),
+                      next to a corner word in ADDR0, ADDR1, ADDR2 and
+                      ADDR4 alone
+9-16    read          words 1, 0, 62, 60, 63, 59, 3 and 44
+17      write 1010    word 0
+18      deselected    CS low, WE high, word 44, data 0101
+19-21   write         corner words 3 (0101), 60 (1010) and 63 (0101)
+22-24   write 0101    words 2 and 32, next to word 0 in ADDR1 and ADDR5
+                      alone, and word 9, next to word 1 in ADDR3 alone
+25-32   read          words 3, 0, 63, 44, 2, 60, 9 and 1
 ======  ============  =====================================================
 
 Each corner word is read with both data. For every address bit, a word
-that differs from a corner word in that bit alone is written with the
-other data after the corner word and before its read, so a lost, stuck or
-joined address bit returns the neighbour's data. Consecutive reads return
-complementary words, so every read changes every DOUT bit and a read that
-does not happen cannot pass. Cycle 16 follows the write of word 0 with an
-edge that must do nothing, and words 0 and 44 are read again in cycles 24
-and 26. The generator refuses a cycle list that breaks any of these rules
-or reads a word before writing it (lib/pattern.tcl).
+that differs from a word that is read in that bit alone is written with
+the other data after it and before its read, so a lost, stuck or joined
+address bit returns the neighbour's data. Every column is read with both
+data in every bit: words 1 and 9 of column 1 hold 1010 and 0101, and
+words 62 and 2 of column 2 hold 1010 and 0101, beside the corner words of
+columns 0 and 3. The read of cycle 16 returns 1010, which DOUT already
+holds from the read of cycle 15, and every other read returns the
+complement of the read before it, so a read that does not happen cannot
+pass and one read shows a DOUT that leaves its level without cause. Cycle
+18 follows the write of word 0 with an edge that must do nothing, and
+words 0 and 44 are read again in cycles 26 and 28. The generator refuses a
+cycle list that breaks any of these rules or reads a word before writing
+it (lib/pattern.tcl).
 
 The deck sets no initial condition and reads no net inside the macro but
 GCLK, because a planted fault that changes the layout leaves only the
@@ -514,47 +529,66 @@ requires. DOUT is not judged before the first read, and the first read is
 not timed.
 
 A read is right where every DOUT bit stands beyond 90 % of its level at
-the next rising CLK edge, or one cycle after the last edge. In every write
-and in the deselected edge after the first read, every DOUT bit must stay
-beyond 90 % of the level of the last read for the whole cycle. Every edge
-with CS high must give a GCLK pulse, whose rise through half supply is
-timed from CLK's, and the deselected edge must keep GCLK below 10 %. The
-figures are listed below.
+the next rising CLK edge, or one cycle after the last edge, and stays
+beyond it for the rest of its window. A bit's window runs to the next
+edge, from the read's edge where the bit already stood beyond its level
+there, and otherwise from its first crossing of that level. A DOUT bit
+that swings away from its level and back inside a read, which neither
+the access bench nor a check at the next edge alone can see, is so
+counted as wrong. In every write and in the deselected edge after the
+first read, every DOUT bit must stay beyond 90 % of the level of the last
+read for the whole cycle. Every edge with CS high must give a GCLK pulse,
+whose rise through half supply is timed from CLK's, and the deselected
+edge must keep GCLK below 10 %. The figures are listed below.
 
-=================  ======================================================
-Figure             Meaning
-=================  ======================================================
-errors             wrong DOUT bits over the 16 reads
-bits_checked       DOUT bits compared, 64
-deselect_errors    DOUT bits that left their level in a write or in the
-                   deselected edge, and wrong bits in the reads of
-                   cycles 24 and 26
-t_cycle_ns         mean CLK period, first to last edge
-t_read_ns          greatest CLK to DOUT at 50 % over the reads after the
-                   first, printed only when every bit changed inside its
-                   cycle
-t_gclkK_ns         CLK to GCLK at 50 % at edge K, for every edge with CS
-                   high
-t_gclk_ns          the greatest of those
-gclk_spread_ns     the greatest less the least of those, printed with
-                   the others only when every edge with CS high gave a
-                   GCLK pulse
-=================  ======================================================
+======================  ==================================================
+Figure                  Meaning
+======================  ==================================================
+errors                  wrong DOUT bits over the 16 reads
+bits_checked            DOUT bits compared, 64
+deselect_errors         DOUT bits that left their level in a write or in
+                        the deselected edge, and wrong bits in the reads
+                        of cycles 26 and 28
+dout_high_least_pct     least DOUT, in % of the supply, over the windows
+                        of bits read as one that start at the read's edge
+dout_low_greatest_pct   greatest DOUT, in % of the supply, over the
+                        windows of bits read as zero that start at the
+                        read's edge
+t_read_ns               greatest CLK to DOUT at 50 % over the reads after
+                        the first that change DOUT, printed only when
+                        every bit changed inside its cycle
+t_gclkK_ns              CLK to GCLK at 50 % at edge K, for every edge with
+                        CS high
+t_gclk_ns               the greatest of those
+gclk_spread_ns          the greatest less the least of those, printed with
+                        the others only when every edge with CS high gave
+                        a GCLK pulse
+======================  ==================================================
+
+A window that starts at a crossing starts at the level itself, so only
+those that start at the edge give the least and greatest values, in this
+list the read of cycle 16. The tests of tests/pattern.test run the deck
+on a stand-in macro whose DOUT is drawn by sources and check the judges
+at 89 % and 91 % of the supply for a one, 11 % and 9 % for a zero, in a
+read that changes DOUT, in the read of the word DOUT holds and in a
+write.
 
 A GCLK pulse at the deselected edge counts as a deselect error.
 
 The rows pattern (at most 0 bits) and pattern_checked (at least 64 bits)
-of the specification, the project's rows deselect_errors (at most 0 bits)
-and gclk_spread (at most 0.02 ns), and the project's row cycle_time judge
-the bench at each corner's own temperature. cycle_time holds the bench's
-cycle at ss to at most 10 ns, the plan's target. The deck takes its cycle
-from the supply, which differs at every corner (1.62 V at ss, 1.80 V at
-tt and 1.98 V at ff), so one deck serves the three corners.
+of the specification, and the project's rows deselect_errors (at most 0
+bits) and gclk_spread (at most 0.02 ns), judge the bench at each corner's
+own temperature. The deck takes its cycle from the supply, which differs
+at every corner (1.62 V at ss, 1.80 V at tt and 1.98 V at ff), so one
+deck serves the three corners. No row reads the bench's cycle, which is a
+constant of the deck. The cycle that the macro itself needs is given by
+the access bench (section 6.5).
 
 The project rows deselect_errors_cold, pattern_cold, pattern_checked_cold
 and gclk_spread_cold run the same deck at ss, 1.62 V and -40 C, where the
 shortest cycle is longest, with the period that the rows give, 8.8 ns, the
-cycle to use at ss (section 6.2). Its deselected edge, with CS falling
+cycle to use at ss (section 6.2). pattern_cold and pattern_checked_cold
+are the pattern rows at that point. Its deselected edge, with CS falling
 0.5 ns before CLK after a selected write, is the case that the earlier
 control served at ss and -40 C (design review, row M-A, case a). Its GCLK
 delays, printed for every edge, are case c of that row.
@@ -619,7 +653,7 @@ temperature plus 5 %, rounded up to 0.1 ns, so that it checks the macro
 close to the boundary. The cycle to use, listed below, is the shortest
 passing cycle over temperature plus 10 %, rounded up to 0.1 ns, because
 the searches did not vary mismatch or wiring resistance (section 10,
-item 5). At ss the shortest cycle is longer at -40 C than at 125 C,
+item 7). At ss the shortest cycle is longer at -40 C than at 125 C,
 because the reset chain's delay cells are slowest in the cold, and the
 pattern runs at ss and -40 C at that cycle.
 
@@ -913,10 +947,11 @@ input load on ACTIVE and WLGO slows the flop and decode stages by 7 and
 9 Runs Outside CI
 =================
 
-The runs of this section were made on the earlier control, with the
-enable gate on ACTIVE and RST_B and four control rows, and were not
+The runs of sections 9.1 and 9.2 were made on the earlier control, with
+the enable gate on ACTIVE and RST_B and four control rows, and were not
 repeated for this revision. The stages up to GCLK and from ACTIVE on are
 the same gates, and the access of section 5.2 moved by at most 16 ps.
+Sections 9.3 and 9.4 were run on this revision.
 
 9.1 Wiring resistance
 ---------------------
@@ -978,6 +1013,147 @@ the read current. 77.8 mV is still 8.7 times the amplifier's offset
 sigma at ss and 125 C (8.97 mV, design review section 3), but the stretch
 row's 90 mV does not hold under mismatch.
 
+9.3 Split at SAE under mismatch and read yield
+----------------------------------------------
+
+benches/split.sp is typed out by benches/access_deck.tcl with ``--split
+1``. It is the access bench without its write. Word 21 starts with 0101,
+and the reads of words 21 and 42 come 8.8 ns apart, the cycle to use at
+ss, so that one mismatch sample runs 16.3 ns in place of 27.5 ns. It
+prints the same figures as the access bench, without the write window.
+The project's stretch row split_mismatch prints its least split at SAE
+under mismatch at ss, 1.62 V and 125 C as the mean less three sigma of 10
+fixed-seed samples against 90 mV. The rows split_reads_mismatch and
+split_checked_mismatch hold every DOUT bit of both reads right in every
+sample, with 8 bits checked. Ten samples are what the CI time of
+doc/timetable.rst leaves room for.
+
+The run ``signoff sim signoff/sram64x4.toml split --corner ss --samples
+40 --at temp=125`` on the working tree of this revision outside CI, whose
+first 10 samples are those of the rows, gave the figures below. It took
+21 min 27 s on two cores.
+
+=====================  ================  ================
+Figure                 Samples 1 to 10   Samples 1 to 40
+=====================  ================  ================
+least split, mean      98.2 mV           94.6 mV
+least split, sigma     20.0 mV           21.4 mV
+mean less 3 sigma      38.2 mV           30.3 mV
+lowest least split     67.6 mV (4)       49.3 mV (12)
+samples below 90 mV    3                 17
+wrong DOUT bits        0                 0
+access, mean and worst 4.644 ns, 4.835 ns (all 40)
+=====================  ================  ================
+
+Every sample read every bit right, so the row split_reads_mismatch holds,
+and split_mismatch is missed, as design review row M-D found with the
+access bench. The split of each bit over the 40 samples is listed below.
+The four bits of word 21 (row 5, column 1) carry the least split, and
+those of word 42 (row 10, column 2) about twice as much. In the run of
+the access bench without mismatch at ss and 125 C, word 42's high data
+line stood 45 to 48 mV above VDD when SAE rose, which word 21's did not.
+The cause was not studied.
+
+==========  ==========  ===========  ==========  ============
+Word, bit   Mean (mV)   Sigma (mV)   Least (mV)  Margin
+                                                 (sigma)
+==========  ==========  ===========  ==========  ============
+21, 0       119.2       31.6         67.6        3.54
+21, 1       115.6       28.5         60.1        3.77
+21, 2       133.2       28.8         65.4        4.32
+21, 3       112.2       31.5         49.3        3.34
+42, 0       203.8       36.0         123.1       5.42
+42, 1       221.9       34.1         144.2       6.21
+42, 2       203.8       38.5         133.6       5.08
+42, 3       217.8       38.0         136.2       5.51
+==========  ==========  ===========  ==========  ============
+
+The margin is the bit's mean split less the size of the amplifier's mean
+offset (2.8 mV at ss and 125 C, design review section 3) over the root sum of
+squares of the split's sigma and the amplifier's offset sigma there
+(8.97 mV), taking both as normal. A bit like bit 3 of word 21 then reads
+wrong with a probability of 4.2e-4 at ss, 1.62 V and 125 C. If every bit
+of the array read like that bit, about one macro in ten would hold a bit
+that reads wrong there. The draw reads two words of 64, so this read
+yield holds for bits placed like those of word 21 and is not a measured
+yield of the whole array. Forty samples give each sigma to about 11 %.
+
+9.4 Weak cell and SAE delay
+---------------------------
+
+The study ``tclsh doc/studies/weak_cell.tcl`` (output in
+doc/studies/weak_cell.txt) raises the threshold of the access and
+pull-down devices of the read side of all four cells of word 21 by k
+sigma of their own threshold mismatch, and runs the access bench on the
+extracted macro at ss, 1.62 V. Sigma is taken from the mismatch term of
+the kit's continuous models, which the sign-off runs simulate, 55.4 mV for
+the 0.42/0.15 um access device and 24.2 mV for the 0.845/0.15 um
+pull-down. A 200-device Monte Carlo gave 59.0 and 26.0 mV. The study ran
+on the run folders of commit 02e0106, whose macro differs from this
+revision only by the RST_B label and whose access deck held both nodes
+of every cell, and took 17.3 min on two cores. Its results are listed
+below. The split is the least over the four bits, signed so that a
+positive split reads the right data.
+
+=====  =============  =============  =============  =============
+k      Split 125 C    Read 125 C     Split -40 C    Read -40 C
+       (mV)                          (mV)
+=====  =============  =============  =============  =============
+0      107.1          right          146.8          right
+2      64.1           right          98.6           right
+3      44.6           right          71.3           right
+4      26.5           right          43.6           right
+4.5    18.1           right          29.9           right
+5      10.0           right          16.4           right
+6      -4.9           right          -9.2           right
+=====  =============  =============  =============  =============
+
+No read failed within 4.5 sigma, or at 6 sigma, at either temperature,
+so SAE is not moved in this revision. The amplifier has no offset in
+these runs, and it reads the k = 6 cell right only because the data lines
+keep moving while it resolves. The split falls below 90 mV from k = 2 at
+125 C and from k = 3 at -40 C, and at 4.5 sigma it is 18.1 mV, about two
+of the amplifier's offset sigmas. SAE rises 0.286 ns after the word line
+at 125 C and 0.375 ns at -40 C, whatever the cell.
+
+With the amplifiers' SAE-gated devices tied off in a copy of the
+extracted netlist, the data lines develop without the amplifier, and the
+time from the word line at 50 % to a 90 mV split was measured. It is
+0.262 ns at k = 0 and 0.529 ns at k = 5 at 125 C, and 0.275 and 0.565 ns
+at -40 C. The replica-bitline timer of the next release must therefore
+fire SAE at least 0.53 ns after the word line at ss and 125 C and
+0.57 ns at ss and -40 C, about 0.24 and 0.19 ns later than the inverter
+chain does now, for a 5-sigma cell to give 90 mV.
+
+The study's split at k = 0 is compared below with the means of the 40
+samples of section 9.3, for the same four bits. Each bit's mean lies
+within 13 % of the study's split, which rules out an error of a factor
+of 2 in either. The study also gives 21.5 mV less split per sigma of
+both devices shifted together (bit 1, k = 0 to 2), so 15.2 to 21.5 mV of
+split sigma from the two devices drawn apart. The draw's sigmas of 28.5
+to 31.6 mV hold that share, with the rest of the devices' mismatch on
+top.
+
+=====  ===============  ===============  ==========
+Bit    Study, k = 0     Draw, mean       Ratio
+       (mV)             (mV)
+=====  ===============  ===============  ==========
+0      119.0            119.2            1.00
+1      107.1            115.6            1.08
+2      117.9            133.2            1.13
+3      107.4            112.2            1.04
+=====  ===============  ===============  ==========
+
+The study's own hand figure, the cell's DC read current times the
+delay from the word line to SAE over the bitline and data-line
+capacitance, is 3.6 to 5.1 times the simulated split. The study accounts
+for that with three measured factors: the mean current while the word
+line rises is 0.64 to 0.68 of the DC current, the column mux lets the
+bitline fall further than one lumped capacitance would, and the
+complementary data line falls too. The charge that the cell delivers
+agrees with the charge that leaves the two lines to within 3 % for every
+bit.
+
 10 Open Items
 =============
 
@@ -985,17 +1161,27 @@ The items below are not measured in this revision.
 
 1. The least CLK high and low times are not characterised (design
    review, row M3).
-2. The shortest cycle was searched at tt and ff at their own temperatures
-   only, and at ss at both.
+2. The shortest cycle was searched at every corner at its own
+   temperature and at 125 C, and at ss at -40 C, but not at tt and
+   -40 C or at ff and 27 C.
 3. The access bench runs on the capacitance-only extraction in CI. The
    "rc" run of section 9.1 was made outside CI, at ss only, on the
    earlier control.
-4. The access bench runs without mismatch in CI. Ten mismatch samples at
-   ss and 125 C were run outside it on the earlier control (section 9.2),
-   and no run was made at the sf and fs corners.
-5. The pattern bench, the cycle search and the setup and hold searches
+4. The access bench runs without mismatch in CI. The split bench, which
+   repeats its reads, runs 10 mismatch samples at ss and 125 C in CI and
+   was run with 40 outside it (section 9.3). No mismatch run was made at
+   other points or at the sf and fs corners.
+5. The read yield of section 9.3 rests on two words. The split at SAE
+   was not drawn for the other 62 words, and the cause of the difference
+   between words 21 and 42 was not studied.
+6. The weak-cell study ran with an amplifier free of offset and with one
+   word weakened. SAE was not moved (section 9.4).
+7. The pattern bench, the cycle search and the setup and hold searches
    run without mismatch and on the capacitance-only extraction. The
    margins of sections 6.2 and 7 are not derived from a mismatch or
    wiring-resistance run.
-6. The sleep circuit, the SLEEP port and the wake-ready input of the clock
+8. The sleep circuit, the SLEEP port and the wake-ready input of the clock
    gate's enable are not built.
+9. No planted fault in column 2's select or data path is run, so the
+   pattern's column coverage is shown by the generator's rules and its
+   tests alone.

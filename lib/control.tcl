@@ -98,7 +98,7 @@ namespace eval maatilekit::tiler {
 
     # Inner nets labelled in the top cell, because only those keep their
     # names in a bench run on a layout with a planted fault.
-    variable control_labels {GCLK}
+    variable control_labels {GCLK RST_B}
 
     # Core ports and the control nets that drive or read them.
     variable core_nets {

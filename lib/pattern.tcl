@@ -11,11 +11,13 @@ namespace eval maatilekit::pattern {
 # ------------------------------------------------------------------------------
 # Each cycle is {write address data}, {read address} or {deselect address
 # data}, the last an edge with CS low and WE high. The result holds the
-# reads as {cycle address word} and the reads that count for a deselected
-# edge. The array starts undefined, so every word must be written before it
-# is read. A list that breaks a rule of the pattern is refused.
+# reads as {cycle address word}, the reads that count for a deselected edge
+# and the reads that return the word DOUT already holds. The array starts
+# undefined, so every word must be written before it is read. The column is
+# the address modulo columns. A list that breaks a rule of the pattern is
+# refused.
 
-proc maatilekit::pattern::plan {cycles corners bits words} {
+proc maatilekit::pattern::plan {cycles corners bits words columns} {
     variable length
     set full [expr {(1 << $bits) - 1}]
     if {[llength $cycles] != $length} {
@@ -113,15 +115,36 @@ proc maatilekit::pattern::plan {cycles corners bits words} {
         }
     }
 
-    # each read must change every bit of the read before
+    # every column read with both values in every bit
+    for {set column 0} {$column < $columns} {incr column} {
+        set ones  0
+        set zeros 0
+        foreach read $reads {
+            if {[lindex $read 1] % $columns == $column} {
+                set ones  [expr {$ones | [lindex $read 2]}]
+                set zeros [expr {$zeros | ([lindex $read 2] ^ $full)}]
+            }
+        }
+        if {$ones != $full || $zeros != $full} {
+            error "column $column is not read with both values in every bit"
+        }
+    }
+
+    # each read changes every DOUT bit or none
     set latch [expr {[lindex $reads 0 2] ^ $full}]
+    set same  [list]
     foreach read $reads {
         lassign $read number address value
-        if {($value ^ $latch) != $full} {
-            error "the read of cycle $number leaves some DOUT bit unchanged"
+        if {$value == $latch} {
+            lappend same $number
+        } elseif {($value ^ $latch) != $full} {
+            error "the read of cycle $number changes some DOUT bits but not all"
         }
         set latch $value
     }
+    if {![llength $same]} {
+        error "no read returns the word that DOUT already holds"
+    }
 
-    return [dict create reads $reads rereads $rereads]
+    return [dict create reads $reads rereads $rereads same $same]
 }

@@ -124,7 +124,10 @@ set standins [dict create \
     split_early    [standin split_early {*}[parameter split2_2 100m] {*}[parameter split3_1 120m]] \
     split_late     [standin split_late {*}[parameter split2_2 120m] {*}[parameter split3_1 105m]] \
     split_below    [standin split_below {*}[parameter split3_3 89.5m]] \
-    split_above    [standin split_above {*}[parameter split3_3 90.5m]]]
+    split_above    [standin split_above {*}[parameter split3_3 90.5m]] \
+    ready_late     [standin ready_late {*}[parameter ready1 4.60n] {*}[parameter ready2 5.20n]] \
+    ready_early    [standin ready_early {*}[parameter ready1 5.30n] {*}[parameter ready2 4.90n]] \
+    ready_lost     [standin ready_lost {*}[parameter ready2 10.50n]]]
 
 set list [list]
 dict for {name macro} $standins {
@@ -201,6 +204,34 @@ test access-deck-2 {an unknown or garbled option and a missing value fail} -body
         [file exists $out]
 } -result {1 1 1 1 1 1 0}
 
+test access-deck-5 {the committed split deck equals the generator's output} -body {
+    set handle [open [generated fresh_split --split 1] r]
+    set fresh [read $handle]
+    close $handle
+    set handle [open [file join $benches split.sp] r]
+    set committed [read $handle]
+    close $handle
+    expr {$fresh eq $committed}
+} -result 1
+
+test access-deck-6 {a split option other than 0 or 1 fails} -body {
+    set script [file join $benches access_deck.tcl]
+    list [catch {exec [info nameofexecutable] $script --split 2 --output [file join $folder unused.sp]} message] \
+        [string match "*split must be 0 or 1, not 2*" $message]
+} -result {1 1}
+
+# The split deck starts word 21 at the written data and reads it at once,
+# one 8.8 ns cycle before word 42, and times no write.
+test access-deck-7 {the split deck reads words 21 and 42 in cycles 1 and 2 and has no write} -body {
+    set handle [open [file join $benches split.sp] r]
+    set text [read $handle]
+    close $handle
+    list [regexp -all -inline {\* Cycle (\d+): read address (\d+), row \d+, column \d+, expects (\d+)} $text] \
+        [regexp {v\(xdut\.xcore\.xs0\.x0\.q5_1\)=\{vdd\}} $text] \
+        [regexp {v\(xdut\.xcore\.xs0\.x1\.qb5_1\)=\{vdd\}} $text] \
+        [regexp {write_window_ns} $text] [regexp {period 8\.800 ns} $text]
+} -result {{{* Cycle 1: read address 21, row 5, column 1, expects 0101} 1 21 0101 {* Cycle 2: read address 42, row 10, column 2, expects 1010} 2 42 1010} 1 1 0 1}
+
 test access-deck-3 {cycle 2 reads word 21 as 0101 and cycle 3 word 42 as 1010} -body {
     set handle [open [file join $benches access.sp] r]
     set text [read $handle]
@@ -209,7 +240,7 @@ test access-deck-3 {cycle 2 reads word 21 as 0101 and cycle 3 word 42 as 1010} -
 } -result {{* Cycle 2: read address 21, row 5, column 1, expects 0101} 2 21 5 1 0101 {* Cycle 3: read address 42, row 10, column 2, expects 1010} 3 42 10 2 1010}
 
 # Bit b of every word starts at b % 2, word 21 as the complement of the
-# written 0101, and each pair of storage nodes is set to opposite levels.
+# written 0101, and the node of each cell that stands high is held.
 test access-deck-4 {every storage node, the output latch, the cycle flop and its reset are set} -body {
     set handle [open [file join $benches access.sp] r]
     set text [read $handle]
@@ -229,8 +260,10 @@ test access-deck-4 {every storage node, the output latch, the cycle flop and its
         set low  [expr {$bit % 2 ? "0" : "{vdd}"}]
         for {set address 0} {$address < 64} {incr address} {
             set name "[expr {$address >> 2}]_[expr {$address & 3}]"
-            if {![dict exists $levels $cell.q$name] || [dict get $levels $cell.q$name] ne $high
-                    || ![dict exists $levels $cell.qb$name] || [dict get $levels $cell.qb$name] ne $low} {
+            set held [expr {$bit % 2 ? "q" : "qb"}]
+            set free [expr {$bit % 2 ? "qb" : "q"}]
+            if {![dict exists $levels $cell.$held$name] || [dict get $levels $cell.$held$name] ne "{vdd}"
+                    || [dict exists $levels $cell.$free$name]} {
                 incr wrong
             }
         }
@@ -239,7 +272,7 @@ test access-deck-4 {every storage node, the output latch, the cycle flop and its
         }
     }
     list $wrong [dict size $levels] [dict get $levels xdut.active] [dict get $levels xdut.rst_b]
-} -result {0 522 0 0}
+} -result {0 266 0 0}
 
 # ------------------------------------------------------------------------------
 # Clean stand-in
@@ -324,6 +357,23 @@ test access-time-8 {an edge inside the last window is timed and one past it is m
     list [count window_inside access_errors] [near window_inside t_access_ns 6.40] \
         [count window_outside access_errors] [catch {figure window_outside t_access_ns}]
 } -result {0 1 1 1}
+
+# ------------------------------------------------------------------------------
+# Return of the cycle flop's reset
+# ------------------------------------------------------------------------------
+# RST_B returns 5.00 ns after CLK in cycle 1 and 4.80 ns in cycle 2 in the
+# clean stand-in. The later return lies in the write in one run and in the
+# read in the other. A return 10.5 ns after CLK comes after the next edge.
+
+test access-ready-1 {the later reset return of the write and the first read is printed} -body {
+    list [near clean t_ready_ns 5.00] [near ready_late t_ready_ns 5.20] [near ready_early t_ready_ns 5.30]
+} -result {1 1 1}
+
+test access-ready-2 {a reset that returns after the next edge prints no return time} -body {
+    list [catch {figure ready_lost t_ready_ns}] \
+        [string match "*reset return: RST_B did not fall and return in 1 cycles*" [dict get $logs ready_lost]] \
+        [count ready_lost access_errors]
+} -result {1 1 0}
 
 test access-stage-1 {the clean stand-in's stage times are its set delays} -body {
     list [near clean stage_gclk_ns 0.30] [near clean stage_active_ns 0.55] \

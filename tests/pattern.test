@@ -29,7 +29,7 @@ set cycles  [bench_cycles]
 set corners {0 3 60 63}
 
 proc plan {cycles} {
-    return [maatilekit::pattern::plan $cycles $::corners 4 64]
+    return [maatilekit::pattern::plan $cycles $::corners 4 64 4]
 }
 
 # The list with cycle k, counted from 1, replaced by the given entries.
@@ -41,37 +41,37 @@ proc changed {k args} {
 # Rules of the pattern
 # ------------------------------------------------------------------------------
 
-test pattern-plan-1 {the bench's list reads 16 words, two of them after the deselected edge} -body {
+test pattern-plan-1 {the bench's list reads 16 words, two after the deselected edge and one DOUT already holds} -body {
     set result [plan $cycles]
-    list [llength [dict get $result reads]] [dict get $result rereads]
-} -result {16 {24 26}}
+    list [llength [dict get $result reads]] [dict get $result rereads] [dict get $result same]
+} -result {16 {26 28} 16}
 
 test pattern-plan-2 {a list one cycle short is refused} -body {
-    maatilekit::pattern::plan [lrange $cycles 0 end-1] $corners 4 64
+    maatilekit::pattern::plan [lrange $cycles 0 end-1] $corners 4 64 4
 } -returnCodes error -result {the pattern has 31 cycles, not 32}
 
 test pattern-plan-3 {a list one cycle long is refused} -body {
     plan [linsert $cycles end {read 60}]
 } -returnCodes error -result {the pattern has 33 cycles, not 32}
 
-test pattern-plan-4 {two reads of one word in a row leave DOUT unchanged} -body {
-    plan [changed 9 {read 0}]
-} -returnCodes error -result {the read of cycle 9 leaves some DOUT bit unchanged}
+test pattern-plan-4 {a read that changes some DOUT bits but not all is refused} -body {
+    plan [changed 7 {write 59 0x4}]
+} -returnCodes error -result {the read of cycle 14 changes some DOUT bits but not all}
 
-test pattern-plan-5 {a neighbour in ADDR3 written with the corner word's data toggles nothing} -body {
-    plan [changed 21 {write 11 0xA}]
+test pattern-plan-5 {a neighbour in ADDR3 written with the read word's data toggles nothing} -body {
+    plan [changed 23 {write 9 0xA}]
 } -returnCodes error -match glob -result {*differs in ADDR3 alone}
 
 test pattern-plan-6 {a corner word read in one polarity is refused} -body {
-    plan [changed 32 {read 61}]
+    plan [changed 30 {read 62}]
 } -returnCodes error -result {corner word 60 is not read in both polarities}
 
 test pattern-plan-7 {a deselected edge with the data its word holds is refused} -body {
-    plan [changed 16 {deselect 44 0xA}]
-} -returnCodes error -result {the deselected edge of cycle 16 carries the data that word 44 holds}
+    plan [changed 18 {deselect 44 0xA}]
+} -returnCodes error -result {the deselected edge of cycle 18 carries the data that word 44 holds}
 
 test pattern-plan-8 {a deselected edge whose word is not read again is refused} -body {
-    plan [changed 26 {read 59}]
+    plan [changed 28 {read 59}]
 } -returnCodes error -match glob -result {word 44 of a deselected edge is not read after it}
 
 test pattern-plan-9 {an address past the last word is refused} -body {
@@ -79,20 +79,32 @@ test pattern-plan-9 {an address past the last word is refused} -body {
 } -returnCodes error -result {address 64 lies outside the 64 words}
 
 test pattern-plan-10 {an unknown operation is refused} -body {
-    plan [changed 16 {idle 44 0x5}]
-} -returnCodes error -result {cycle 16 has an unknown operation idle}
+    plan [changed 18 {idle 44 0x5}]
+} -returnCodes error -result {cycle 18 has an unknown operation idle}
 
 test pattern-plan-12 {a read of a word that was never written is refused} -body {
     plan [changed 31 {read 57}]
 } -returnCodes error -result {the read of cycle 31 reads word 57 before it is written}
 
 test pattern-plan-13 {a deselected edge to a word that was never written is refused} -body {
-    plan [changed 16 {deselect 45 0x5}]
-} -returnCodes error -result {word 45 of the deselected edge of cycle 16 is not written before it}
+    plan [changed 18 {deselect 45 0x5}]
+} -returnCodes error -result {word 45 of the deselected edge of cycle 18 is not written before it}
 
 test pattern-plan-11 {a deselected edge that follows a read is refused} -body {
-    plan [lreplace $cycles 14 15 {deselect 44 0x5} {write 0 0xA}]
-} -returnCodes error -result {the deselected edge of cycle 15 does not follow a write}
+    plan [lreplace $cycles 15 17 {read 44} {deselect 44 0x5} {write 0 0xA}]
+} -returnCodes error -result {the deselected edge of cycle 17 does not follow a write}
+
+test pattern-plan-14 {column 2 read with one value alone is refused} -body {
+    plan [changed 29 {read 62}]
+} -returnCodes error -result {column 2 is not read with both values in every bit}
+
+test pattern-plan-15 {column 1 read with one value alone is refused} -body {
+    plan [changed 31 {read 1}]
+} -returnCodes error -result {column 1 is not read with both values in every bit}
+
+test pattern-plan-16 {a list in which every read changes DOUT is refused} -body {
+    plan [lreplace [changed 16 {read 59}] 24 31 {read 0} {read 3} {read 44} {read 63} {read 60} {read 2} {read 1} {read 9}]
+} -returnCodes error -result {no read returns the word that DOUT already holds}
 
 # ------------------------------------------------------------------------------
 # Cycle time of each corner
@@ -153,11 +165,12 @@ test pattern-period-1 {each supply selects its own corner's cycle, the margin ab
 # with CS high and falls 0.3 ns after CLK does, and stays low at the
 # deselected edge. RST_B falls 1.5 ns after each served edge and returns
 # 3.0 ns after it. Changes move one read's edge or level, add a dip in a
-# cycle, move or drop a GCLK pulse, lift GCLK at an edge, or move RST_B's
-# return: {read cycle bit access level}, {dip cycle bit level}, {gclk cycle
-# delay}, {gclk cycle none}, {lift cycle level} and {reset cycle return},
-# with times in ns after the cycle's edge and levels as fractions of the
-# supply. A return past the next edge leaves RST_B low there.
+# cycle (3.0 ns after the edge in a read, 1.0 ns in any other cycle), move
+# or drop a GCLK pulse, lift GCLK at an edge, or move RST_B's return:
+# {read cycle bit access level}, {dip cycle bit level}, {gclk cycle delay},
+# {gclk cycle none}, {lift cycle level} and {reset cycle return}, with
+# times in ns after the cycle's edge and levels as fractions of the supply.
+# A return past the next edge leaves RST_B low there.
 
 proc standin {name args} {
     set result [plan $::cycles]
@@ -255,11 +268,13 @@ proc standin {name args} {
                 lappend points [format %.3fn [expr {$clock + $delay - 0.05}]] [format "%.3f*vdd" $level] \
                                [format %.3fn [expr {$clock + $delay + 0.05}]] [format "%.3f*vdd" $next]
                 set level $next
-            } elseif {[dict exists $dips $cycle,$bit]} {
-                set dip [dict get $dips $cycle,$bit]
-                lappend points [format %.3fn [expr {$clock + 1.0}]] [format "%.3f*vdd" $level] \
-                               [format %.3fn [expr {$clock + 1.1}]] [format "%.3f*vdd" $dip] \
-                               [format %.3fn [expr {$clock + 1.2}]] [format "%.3f*vdd" $level]
+            }
+            if {[dict exists $dips $cycle,$bit]} {
+                set dip   [dict get $dips $cycle,$bit]
+                set start [expr {$clock + ($index >= 0 ? 3.0 : 1.0)}]
+                lappend points [format %.3fn $start] [format "%.3f*vdd" $level] \
+                               [format %.3fn [expr {$start + 0.1}]] [format "%.3f*vdd" $dip] \
+                               [format %.3fn [expr {$start + 0.2}]] [format "%.3f*vdd" $level]
             }
         }
         set values [lmap {time value} $points {string cat $time " {" $value "}"}]
@@ -300,31 +315,43 @@ proc deck {macro {path ""}} {
 # ------------------------------------------------------------------------------
 # Runs at tt, 1.80 V and 27 C
 # ------------------------------------------------------------------------------
-# Bit 0 of the read in cycle 8 rises (word 0 holds 0101) and bit 1 falls.
-# Cycle 26 rereads word 44 after the deselected edge. Cycle 20 is a write
-# with DOUT at 0101, so bit 0 stands high in it.
+# Bit 0 of the read in cycle 10 rises (word 0 holds 0101) and bit 1 falls.
+# Cycle 16 reads 1010, which DOUT already holds, and cycle 26 rereads word
+# 0 after the deselected edge of cycle 18. Cycle 20 is a write with DOUT at
+# 1010, so bit 1 stands high in it. Cycles 12 and 30 read 0101 and 1010.
 
 set standins [dict create \
-    clean        [standin clean] \
-    low_below    [standin low_below {read 8 0 2.0 0.89}] \
-    low_above    [standin low_above {read 8 0 2.0 0.91}] \
-    high_above   [standin high_above {read 8 1 2.0 0.11}] \
-    high_below   [standin high_below {read 8 1 2.0 0.09}] \
-    dip_below    [standin dip_below {dip 20 0 0.89}] \
-    dip_above    [standin dip_above {dip 20 0 0.91}] \
-    reread_wrong [standin reread_wrong {read 26 2 2.0 1.0} {read 27 2 2.0 1.0}] \
-    late         [standin late {read 13 3 5.2}] \
-    slow_early   [standin slow_early {read 9 2 3.1} {read 32 1 2.9}] \
-    slow_late    [standin slow_late {read 9 2 2.9} {read 32 1 3.1}] \
-    first_slow   [standin first_slow {read 8 2 4.0}] \
-    reset_early  [standin reset_early {reset 2 3.6} {reset 30 3.4}] \
-    reset_late   [standin reset_late {reset 2 3.4} {reset 30 3.6}] \
-    reset_lost   [standin reset_lost {reset 12 5.3}] \
-    gclk_early   [standin gclk_early {gclk 2 0.34} {gclk 30 0.32} {gclk 5 0.27}] \
-    gclk_late    [standin gclk_late {gclk 2 0.32} {gclk 30 0.34} {gclk 29 0.27}] \
-    gclk_lost    [standin gclk_lost {gclk 12 none}] \
-    lift_above   [standin lift_above {lift 16 0.11}] \
-    lift_below   [standin lift_below {lift 16 0.09}]]
+    clean          [standin clean] \
+    low_below      [standin low_below {read 10 0 2.0 0.89}] \
+    low_above      [standin low_above {read 10 0 2.0 0.91}] \
+    high_above     [standin high_above {read 10 1 2.0 0.11}] \
+    high_below     [standin high_below {read 10 1 2.0 0.09}] \
+    dip_below      [standin dip_below {dip 20 1 0.89}] \
+    dip_above      [standin dip_above {dip 20 1 0.91}] \
+    same_dip_below [standin same_dip_below {dip 16 1 0.89}] \
+    same_dip_above [standin same_dip_above {dip 16 1 0.91}] \
+    same_lift_above [standin same_lift_above {dip 16 0 0.11}] \
+    same_lift_below [standin same_lift_below {dip 16 0 0.09}] \
+    read_dip_below [standin read_dip_below {dip 10 0 0.89}] \
+    read_dip_above [standin read_dip_above {dip 10 0 0.91}] \
+    read_lift_above [standin read_lift_above {dip 10 1 0.11}] \
+    read_lift_below [standin read_lift_below {dip 10 1 0.09}] \
+    least_early    [standin least_early {dip 16 1 0.93} {dip 16 3 0.95} {dip 16 0 0.07} {dip 16 2 0.05}] \
+    least_late     [standin least_late {dip 16 1 0.95} {dip 16 3 0.93} {dip 16 0 0.05} {dip 16 2 0.07}] \
+    read_dip_low   [standin read_dip_low {dip 10 0 0.93}] \
+    reread_wrong   [standin reread_wrong {read 26 2 2.0 1.0} {read 27 2 2.0 1.0}] \
+    late           [standin late {read 13 3 5.2}] \
+    slow_early     [standin slow_early {read 10 2 3.1} {read 32 1 2.9}] \
+    slow_late      [standin slow_late {read 10 2 2.9} {read 32 1 3.1}] \
+    first_slow     [standin first_slow {read 9 2 4.0}] \
+    reset_early    [standin reset_early {reset 2 3.6} {reset 30 3.4}] \
+    reset_late     [standin reset_late {reset 2 3.4} {reset 30 3.6}] \
+    reset_lost     [standin reset_lost {reset 12 5.3}] \
+    gclk_early     [standin gclk_early {gclk 2 0.34} {gclk 30 0.32} {gclk 5 0.27}] \
+    gclk_late      [standin gclk_late {gclk 2 0.32} {gclk 30 0.34} {gclk 29 0.27}] \
+    gclk_lost      [standin gclk_lost {gclk 12 none}] \
+    lift_above     [standin lift_above {lift 18 0.11}] \
+    lift_below     [standin lift_below {lift 18 0.09}]]
 
 # The deck without probes runs on a stand-in that has the ports alone.
 set ports_only [file join $folder ports_only.spice]
@@ -353,12 +380,13 @@ proc counts {run} {
     return [lmap name {errors bits_checked deselect_errors} {format %.0f [figure $run $name]}]
 }
 
-test pattern-deck-1 {the clean stand-in passes with 64 bits and its cycle, read, GCLK and reset times} -body {
-    list {*}[counts clean] [format %.3f [figure clean t_cycle_ns]] [format %.3f [figure clean t_read_ns]] \
+test pattern-deck-1 {the clean stand-in passes with 64 bits and its DOUT levels, read, GCLK and reset times} -body {
+    list {*}[counts clean] [format %.3f [figure clean dout_high_least_pct]] \
+        [format %.3f [figure clean dout_low_greatest_pct]] [format %.3f [figure clean t_read_ns]] \
         [format %.3f [figure clean t_gclk_ns]] [format %.3f [figure clean gclk_spread_ns]] \
         [format %.3f [figure clean t_gclk1_ns]] [format %.3f [figure clean t_gclk32_ns]] \
-        [dict exists [dict get $outputs clean] t_gclk16_ns] [format %.3f [figure clean t_reset_ns]]
-} -result {0 64 0 5.000 2.000 0.300 0.000 0.300 0.300 0 3.000}
+        [dict exists [dict get $outputs clean] t_gclk18_ns] [format %.3f [figure clean t_reset_ns]]
+} -result {0 64 0 100.000 0.000 2.000 0.300 0.000 0.300 0.300 0 3.000}
 
 test pattern-deck-2 {a one read to 89 % of the supply is wrong} -body {
     counts low_below
@@ -388,9 +416,49 @@ test pattern-deck-8 {a wrong reread of the deselected word counts in both figure
     counts reread_wrong
 } -result {1 64 1}
 
-test pattern-deck-9 {an edge after the next CLK edge is wrong and leaves the read untimed} -body {
+# The late edge falls inside the next read's window, whose bit must stay
+# low, so both reads are wrong.
+test pattern-deck-9 {an edge after the next CLK edge is wrong in its read and the next, and leaves the read untimed} -body {
     list {*}[counts late] [dict exists [dict get $outputs late] t_read_ns]
-} -result {1 64 0 0}
+} -result {2 64 0 0}
+
+test pattern-deck-22 {a read of the word DOUT holds, with a one dipping to 89 %, is wrong} -body {
+    list {*}[counts same_dip_below] [format %.1f [figure same_dip_below dout_high_least_pct]]
+} -result {1 64 0 89.0}
+
+test pattern-deck-23 {a read of the word DOUT holds, with a one dipping to 91 %, is right} -body {
+    list {*}[counts same_dip_above] [format %.1f [figure same_dip_above dout_high_least_pct]]
+} -result {0 64 0 91.0}
+
+test pattern-deck-24 {a read of the word DOUT holds, with a zero lifted to 11 %, is wrong} -body {
+    list {*}[counts same_lift_above] [format %.1f [figure same_lift_above dout_low_greatest_pct]]
+} -result {1 64 0 11.0}
+
+test pattern-deck-25 {a read of the word DOUT holds, with a zero lifted to 9 %, is right} -body {
+    list {*}[counts same_lift_below] [format %.1f [figure same_lift_below dout_low_greatest_pct]]
+} -result {0 64 0 9.0}
+
+test pattern-deck-26 {a one that dips to 89 % after its read edge is wrong, and to 91 % is right} -body {
+    list [counts read_dip_below] [counts read_dip_above]
+} -result {{1 64 0} {0 64 0}}
+
+test pattern-deck-27 {a zero that rises to 11 % after its read edge is wrong, and to 9 % is right} -body {
+    list [counts read_lift_above] [counts read_lift_below]
+} -result {{1 64 0} {0 64 0}}
+
+# In the read of the word DOUT holds, the deeper dip and the higher lift
+# lie in the lower bit in one run and in the higher bit in the other.
+test pattern-deck-28 {the least one and the greatest zero are found in lower and in higher bits} -body {
+    lmap run {least_early least_late} {
+        list [format %.1f [figure $run dout_high_least_pct]] [format %.1f [figure $run dout_low_greatest_pct]] \
+            {*}[counts $run]
+    }
+} -result {{93.0 7.0 0 64 0} {93.0 7.0 0 64 0}}
+
+# A window that starts at its bit's crossing starts at the level itself.
+test pattern-deck-29 {a dip after a read edge is judged but not printed as the least one} -body {
+    list {*}[counts read_dip_low] [format %.1f [figure read_dip_low dout_high_least_pct]]
+} -result {0 64 0 100.0}
 
 test pattern-deck-10 {the slowest read is found in the first read} -body {
     format %.3f [figure slow_early t_read_ns]
@@ -538,8 +606,8 @@ proc generate {args} {
 test pattern-generator-1 {an earlier CS setup moves only the CS edges} -body {
     set early [generate --period 9 --cs-setup 1.0]
     set usual [generate --period 9]
-    list [regexp {VCS cs 0 PWL\(\n\+ 0 \{vdd\}  \{16\*period\+-0.050n\}} $early] \
-        [regexp {VCS cs 0 PWL\(\n\+ 0 \{vdd\}  \{16\*period\+0.450n\}} $usual] \
+    list [regexp {VCS cs 0 PWL\(\n\+ 0 \{vdd\}  \{18\*period\+-0.050n\}} $early] \
+        [regexp {VCS cs 0 PWL\(\n\+ 0 \{vdd\}  \{18\*period\+0.450n\}} $usual] \
         [string equal [regsub {VCS cs 0 PWL\([^)]*\)} $early {}] [regsub {VCS cs 0 PWL\([^)]*\)} $usual {}]]
 } -result {1 1 1}
 

@@ -45,6 +45,11 @@
 .param pb1_delay = 0.64n
 .param pb2_delay = 0.66n
 
+* CLK to RST_B's return at half supply in cycles 1 and 2; RST_B falls
+* 2.0 ns after CLK in every cycle
+.param ready1 = 5.00n
+.param ready2 = 4.80n
+
 * data-line split, settled from 1.0 ns to 2.2 ns after CLK
 .param split2_0 = 150m
 .param split2_1 = 160m
@@ -185,7 +190,6 @@ RQ2     Q2      VGND  1meg
 RQB2    QB2     VGND  1meg
 RQ3     Q3      VGND  1meg
 RQB3    QB3     VGND  1meg
-RRST_B  RST_B   VGND  1meg
 
 * gated clock, cycle flop, WLGO and WLEN in all three cycles
 * ACTIVE is fed through a resistor, because the bench sets it by an
@@ -194,6 +198,8 @@ RRST_B  RST_B   VGND  1meg
 VGCLK GCLK VGND PWL(0 0 {1n+gclk_delay-50p} 0 {1n+gclk_delay+50p} {vdd} {1n+gclk_delay+2n} {vdd} {1n+gclk_delay+2.1n} 0 {clock2+gclk_delay-50p} 0 {clock2+gclk_delay+50p} {vdd} {clock2+gclk_delay+2n} {vdd} {clock2+gclk_delay+2.1n} 0 {clock3+gclk_delay-50p} 0 {clock3+gclk_delay+50p} {vdd} {clock3+gclk_delay+2n} {vdd} {clock3+gclk_delay+2.1n} 0)
 VACTIVE ACTIVE_DRIVE VGND PWL(0 0 {1n+active_delay-50p} 0 {1n+active_delay+50p} {vdd} {1n+active_delay+1.5n} {vdd} {1n+active_delay+1.6n} 0 {clock2+active_delay-50p} 0 {clock2+active_delay+50p} {vdd} {clock2+active_delay+1.5n} {vdd} {clock2+active_delay+1.6n} 0 {clock3+active_delay-50p} 0 {clock3+active_delay+50p} {vdd} {clock3+active_delay+1.5n} {vdd} {clock3+active_delay+1.6n} 0)
 RACTIVE ACTIVE ACTIVE_DRIVE 1
+VRST_B RST_B_DRIVE VGND PWL(0 0 0.45n 0 0.55n {vdd} {1n+2n-50p} {vdd} {1n+2n+50p} 0 {1n+ready1-50p} 0 {1n+ready1+50p} {vdd} {clock2+2n-50p} {vdd} {clock2+2n+50p} 0 {clock2+ready2-50p} 0 {clock2+ready2+50p} {vdd} {clock3+2n-50p} {vdd} {clock3+2n+50p} 0)
+RRST_B RST_B RST_B_DRIVE 1
 VWLGO WLGO VGND PWL(0 0 {1n+wlgo_delay-50p} 0 {1n+wlgo_delay+50p} {vdd} {1n+wlgo_delay+1.5n} {vdd} {1n+wlgo_delay+1.6n} 0 {clock2+wlgo_delay-50p} 0 {clock2+wlgo_delay+50p} {vdd} {clock2+wlgo_delay+1.5n} {vdd} {clock2+wlgo_delay+1.6n} 0 {clock3+wlgo_delay-50p} 0 {clock3+wlgo_delay+50p} {vdd} {clock3+wlgo_delay+1.5n} {vdd} {clock3+wlgo_delay+1.6n} 0)
 VWLEN WLEN VGND PWL(0 0 {1n+wlen_delay-50p} 0 {1n+wlen_delay+50p} {vdd} {1n+wlen_delay+1.5n} {vdd} {1n+wlen_delay+1.6n} 0 {clock2+wlen_delay-50p} 0 {clock2+wlen_delay+50p} {vdd} {clock2+wlen_delay+1.5n} {vdd} {clock2+wlen_delay+1.6n} 0 {clock3+wlen_delay-50p} 0 {clock3+wlen_delay+50p} {vdd} {clock3+wlen_delay+1.5n} {vdd} {clock3+wlen_delay+1.6n} 0)
 
