@@ -641,7 +641,10 @@ the stand-in core.
        pattern_checked_cold at ss and -40 C at 8.8 ns, cycle_ready and
        cycle_ready_search in CI. Tests pattern-plan-14 and -15 (a column
        read with one value is refused) and access-ready-1 and -2. No
-       planted fault in column 2's path is run.
+       planted fault in column 2's path is run. On a model of the array
+       in which selecting one column also opens a second one, the list
+       catches 5 of the 12 such faults (2 before), and test
+       pattern-columns-5 is a listed miss (tests/misses).
    * - M-C
      - The access bench timed the last DOUT crossing and the pattern bench
        read DOUT at the next edge, both on reads of complemented data, so
@@ -684,12 +687,13 @@ the stand-in core.
      - CI on two cores took 3456 s for 8a56b61, at the edge of its budget,
        with the sleep benches and the views' checks still to come.
      - medium
-     - Every bench that reads the macro from initial conditions now holds
-       only the high node of each cell in the operating point, because
-       ngspice clears a matrix row per held node at every iteration. That
-       cut the operating point of one access run at ss and 125 C from
-       35.0 s to 15.8 s of matrix loads. The split bench leaves out the
-       access bench's write. No row, corner or sample was dropped.
+     - The planted fault alias_address fails the project row pattern_tt,
+       the pattern row at tt alone, so it reruns one pattern run rather
+       than three. The split bench leaves out the access bench's write,
+       so a mismatch sample runs 16.3 ns in place of 27.5 ns. Holding
+       only the high node of each cell in the operating point was tried
+       and not taken, because it slowed the setup and hold benches. No
+       row, corner or sample was dropped.
      - The timetable (doc/timetable.rst), which names this landing's run.
    * - P3
      - A bench that sets initial conditions or reads nets inside the

@@ -270,9 +270,9 @@ each channel that it reaches. Nets that reach more than one channel climb
 in metal 4. The core's PCH_B, DPCH_B, WDEN, SAE and DIN lines lie in metal
 3 inside the core, and are reached by metal 4 columns over the slices,
 which hold no metal 4 of their own. D of the cycle flop is tied high by its
-track onto the VPWR strap. GCLK carries a label of its own on a metal 3
-track in the top cell, so that a bench can read it under a planted layout
-fault.
+track onto the VPWR strap. GCLK and RST_B each carry a label of their own
+on a metal 3 track in the top cell, so that a bench can read them under a
+planted layout fault.
 
 The macro passes drc, lvs and pex in ``signoff run
 signoff/sram64x4.toml`` (section 5.2 names the run).
@@ -296,18 +296,11 @@ Cycle  CLK (ns)     Operation
 3      21.0         read word 42 (row 10, column 2), which holds 1010
 =====  ===========  ==========================================================
 
-Every storage cell, the output latch and the cycle flop start from
-initial conditions. Of each cell only the node that stands high is held
-in the operating point, because ngspice clears one matrix row for every
-held node at every iteration of the operating point. In runs of the
-access deck at ss and 125 C outside CI, cut to 0.2 ns of transient, the
-matrix loads took 35.0 s with both nodes of every cell held, 15.8 s with
-one and 1.1 s with none. A missing node still fails the run,
-because ngspice refuses a held high level on a node that does not exist.
-RST_B is held low in the operating point too, because a level forced on
-ACTIVE alone leaves the flop's inner latches free, and the flop could
-then start a cycle before the first edge. Each DOUT bit makes one rising
-and one falling edge. The bench prints the figures below.
+Every storage node, the output latch and the cycle flop start from initial
+conditions. RST_B is held low in the operating point too, because a level
+forced on ACTIVE alone leaves the flop's inner latches free, and the flop
+could then start a cycle before the first edge. Each DOUT bit makes one
+rising and one falling edge. The bench prints the figures below.
 
 =============  ==================================================================
 Figure         Meaning
@@ -582,7 +575,7 @@ own temperature. The deck takes its cycle from the supply, which differs
 at every corner (1.62 V at ss, 1.80 V at tt and 1.98 V at ff), so one
 deck serves the three corners. No row reads the bench's cycle, which is a
 constant of the deck. The cycle that the macro itself needs is given by
-the access bench (section 6.5).
+the access bench (section 6.7).
 
 The project rows deselect_errors_cold, pattern_cold, pattern_checked_cold
 and gclk_spread_cold run the same deck at ss, 1.62 V and -40 C, where the
@@ -605,39 +598,42 @@ with the library's bisection (lib/search.tcl), which the reset-recovery
 and setup and hold searches of sections 6.3 and 7 use as well. A run that
 ngspice voids counts as failing, which can only lengthen the
 result. The search assumes a single boundary between failing and passing
-cycles, which it does not prove. The searches of the table ran on the run
-folders of commit fc1e4da, whose layout is that of this revision. The
-results are listed below.
+cycles, which it does not prove. The searches of the table ran outside
+CI on the run folders of ``signoff sim signoff/sram64x4.toml pattern``
+made on the working tree of commit ab92788 before it was committed, whose
+layout and pattern deck are those of this revision, with that deck given
+as BENCH. The results are listed below.
 
 =========  ======  ============  ============  ==========  ==============
 Corner     Temp    Longest       Shortest      Bench       Earlier
-           (C)     failing (ns)  passing (ns)  cycle (ns)  control (ns)
+           (C)     failing (ns)  passing (ns)  cycle (ns)  pattern (ns)
 =========  ======  ============  ============  ==========  ==============
-tt         27      4.6852        4.6953        5.0         5.616
-ss         125     7.0943        7.1074        7.5         8.450
-ff         -40     3.2750        3.2820        3.5         3.950
-ss         -40     7.9818        7.9948        8.8         9.359
+tt         27      4.6953        4.7031        5.0         4.6953
+tt         125     4.7063        4.7125        none        none
+ss         125     7.1063        7.1156        7.5         7.1074
+ss         -40     7.9664        7.9750        8.8         7.9948
+ff         -40     3.2750        3.2812        3.5         3.2820
+ff         125     3.5953        3.6023        none        none
 =========  ======  ============  ============  ==========  ==============
 
-Each search was started as ``tclsh sizing/min_cycle.tcl --source RUN
---folder FOLDER`` with the bounds and steps listed below, RUN being the
-run folder of its corner. The lower bounds are the shortest passing
-cycles of a first set of searches on commit 4d428ad, whose hold gate was
-an or2_1 (tt 4.675, ss 7.081, ff 3.275 and ss at -40 C 7.969 ns). All
-four failed on the layout with the or2_4, so the searches were run again.
+The last column gives the shortest passing cycle of the earlier cycle
+list of the pattern, with no read of column 2 and none of a word that
+DOUT holds, on the layout of commit fc1e4da. The new list passes at
+cycles within 20 ps of those. Each search was started as ``tclsh
+sizing/min_cycle.tcl --source RUN --folder FOLDER --deck BENCH`` with the
+bounds and steps listed below, RUN being the run folder of its corner.
 The boundary lies between the two figures of each row, so no cycle inside
-that gap may be taken as passing. A one-step search at tt on the run
-folder of the CI run of commit 10459f8, with the bounds 4.685 and
-4.695 ns, failed its upper bound with two wrong bits, which places the
-boundary at tt between 4.6950 and 4.6953 ns.
+that gap may be taken as passing.
 
 =========  ======================================================
-Corner     Further options
+Point      Further options
 =========  ======================================================
-tt         ``--low 4.675 --high 5.0 --steps 5``
-ss         ``--low 7.0812 --high 7.5 --steps 5``
-ff         ``--low 3.275 --high 3.5 --steps 5``
-ss -40 C   ``--temp -40 --low 7.9688 --high 8.8 --steps 6``
+tt 27 C    ``--low 4.5 --high 5.0 --steps 6``
+tt 125 C   ``--temp 125 --low 4.5 --high 5.3 --steps 7``
+ss 125 C   ``--low 6.9 --high 7.5 --steps 6``
+ss -40 C   ``--temp -40 --low 7.7 --high 8.8 --steps 7``
+ff -40 C   ``--low 3.1 --high 3.5 --steps 6``
+ff 125 C   ``--temp 125 --low 3.3 --high 4.2 --steps 7``
 =========  ======================================================
 
 The earlier control served an edge only once its enable, which waited for
@@ -660,13 +656,17 @@ pattern runs at ss and -40 C at that cycle.
 ======  =============  ===================================================
 Corner  Cycle (ns)     Source
 ======  =============  ===================================================
-tt      5.2            search at 27 C only
+tt      5.2            search at 125 C, the longer of the two at tt
 ss      8.8            search at -40 C, the longer of the two at ss
-ff      3.7            search at -40 C only
+ff      4.0            search at 125 C, the longer of the two at ff
 ======  =============  ===================================================
 
-The earlier control required 10.3 ns at ss and a CS setup of 1.0 ns at ss
-and -40 C. The cycle at ss now meets the plan's 10 ns.
+The cycle at ff was 3.7 ns in the earlier revision, from a search at
+-40 C alone. The return of the cycle flop's reset comes later at 125 C
+(section 6.7), and the search there needs 3.6023 ns, so 3.7 ns held only
+2.7 % above the boundary. The earlier control required 10.3 ns at ss and
+a CS setup of 1.0 ns at ss and -40 C. The cycle at ss now meets the
+plan's 10 ns.
 
 6.3 Edges at the reset's return
 -------------------------------
@@ -721,26 +721,42 @@ is right.
 6.4 Results
 -----------
 
-The results of the run ``signoff sim signoff/sram64x4.toml pattern`` on
-the deck and layout of commit fc1e4da, outside CI, are listed below. Every
-row of the bench held, at its own temperature and at ss and -40 C.
+The results of the pattern runs of the sign-off run in CI on a clean
+clone of commit ab92788 (doc/timetable.rst), whose pattern deck and
+layout are those of this revision, are listed below. Every row of the
+bench held, at its own temperature and at ss and -40 C.
 
 ======  ======  =====  =====  =======  ========  =========  =========  =========
 Corner  Temp    Cycle  Wrong  Bits     Deselect  Slowest    Greatest   GCLK
         (C)     (ns)   bits   checked  errors    read (ns)  GCLK (ns)  spread
                                                                        (ps)
 ======  ======  =====  =====  =======  ========  =========  =========  =========
-tt      27      5.0    0      64       0         3.065      0.2435     1.8
-ss      125     7.5    0      64       0         4.660      0.3583     3.3
-ff      -40     3.5    0      64       0         2.213      0.1865     5.0
-ss      -40     8.8    0      64       0         5.044      0.3667     5.8
+tt      27      5.0    0      64       0         3.049      0.2482     6.5
+ss      125     7.5    0      64       0         4.659      0.3583     3.6
+ff      -40     3.5    0      64       0         2.230      0.1867     5.7
+ss      -40     8.8    0      64       0         5.062      0.3624     2.5
 ======  ======  =====  =====  =======  ========  =========  =========  =========
 
-At ss and -40 C the deselected edge of cycle 16, with CS falling 0.5 ns
+The same runs gave the DOUT levels of the read of cycle 16, which returns
+the word that DOUT holds, in the table below. The ones stayed at least
+96.4 % of the supply and the zeros at most 2.5 %, against the 90 % and
+10 % of the judge.
+
+======  ======  ====================  =======================
+Corner  Temp    Least one (% of VDD)  Greatest zero (% of VDD)
+        (C)
+======  ======  ====================  =======================
+tt      27      97.73                 1.19
+ss      125     98.99                 2.47
+ff      -40     98.73                 0.10
+ss      -40     96.42                 0.10
+======  ======  ====================  =======================
+
+At ss and -40 C the deselected edge of cycle 18, with CS falling 0.5 ns
 before CLK after the write of word 0, gave no GCLK pulse and left word 44
-as it was, and GCLK came 0.3609 to 0.3667 ns after CLK at the 31 edges
+as it was, and GCLK came 0.3599 to 0.3624 ns after CLK at the 31 edges
 with CS high, with no growth from edge to edge (design review, row M-A,
-cases a and c). The slowest read at ss and 125 C, 4.660 ns, is 0.7 %
+cases a and c). The slowest read at ss and 125 C, 4.659 ns, is 0.7 %
 longer than the access bench's 4.627 ns (section 5.2), because the
 pattern reads other words at a shorter cycle. At every point the slowest
 read stays inside the 6 ns of the access row.
@@ -751,7 +767,7 @@ read stays inside the 6 ns of the access row.
 The pattern search and the recovery search of section 6.3 find the
 shortest spacing at which an edge is served with two different decks. At
 ff and -40 C the recovery bench serves its second edge from a gap of
-3.0823 ns, and the pattern passes from 3.2820 ns, 6.5 % longer. The
+3.0823 ns, and the pattern passes from 3.2812 ns, 6.5 % longer. The
 pattern asks more of each edge than the recovery bench does, because
 every one of its 32 cycles must be served at that spacing and its reads
 must end by the next edge, and both searches take their own step. The
@@ -775,12 +791,58 @@ the layout alike, so LVS still matches. In sign-off runs of the drc and
 lvs checks alone on a patched clone outside CI, sram64x4 and
 sram64x4_core passed both. Two words that differ in ADDR3
 alone then share one physical row. The sign-off command applies the patch
-to a copy, rebuilds the macro (``make sram64x4``) and requires the row
-pattern to fail. In a run of the patched macro with the earlier control at
-tt and 27 C outside CI, with a 6.1 ns cycle, the read of word 3 in cycle 30 returned 0101, the data
-written to word 11 in cycle 21, so errors was 4. The decode check of the
+to a copy, rebuilds the macro (``make sram64x4``) and requires the
+project row pattern_tt, the row pattern at tt alone, to fail, so that it
+reruns one pattern run rather than three. In a run of the patched macro with the earlier control
+and the earlier cycle list at tt and 27 C outside CI, with a 6.1 ns
+cycle, the read of word 3 in cycle 30 returned 0101, the data written to
+word 11 in cycle 21, so errors was 4. In the present list, word 9 is
+written with 0101 in cycle 23 and word 1, which differs from it in ADDR3
+alone and holds 1010, is read in cycle 32. The decode check of the
 test suite core_netlist.test also fails on the patched netlist. The decode
 bench was not run on it.
+
+6.7 Return of the cycle flop's reset
+------------------------------------
+
+The pattern bench's cycle is a constant of its deck, so no row reads it.
+The access bench prints instead t_ready_ns, the time from CLK at half
+supply to RST_B's return through half supply after its fall, the later of
+the write and the first read (section 5.1). RST_B is labelled in the top
+cell, so the figure reads a net that keeps its name on any layout. An
+edge that comes after RST_B's return is served (section 3.3), so the
+figure bounds the cycle that the macro needs from above. The project row
+cycle_ready holds it to at most 10 ns, the plan's cycle at ss, at tt, ss
+and ff at -40 and 125 C. The run ``signoff sim signoff/sram64x4.toml
+access`` on commit ab92788, outside CI, gave the figures below, set
+beside the shortest passing cycles of section 6.2. That commit's decks
+held only the high node of each cell in the operating point. A run of
+the same bench made before it, with both nodes held as in this revision,
+gave the same figures to the printed digits.
+
+=========  ==========  ===============  ==========
+Point      t_ready     Shortest         Ratio
+           (ns)        passing (ns)
+=========  ==========  ===============  ==========
+tt -40 C   5.091       not searched
+tt 125 C   5.102       4.7125           1.083
+ss -40 C   8.674       7.9750           1.088
+ss 125 C   7.743       7.1156           1.088
+ff -40 C   3.542       3.2812           1.080
+ff 125 C   3.877       3.6023           1.076
+=========  ==========  ===============  ==========
+
+The figure lies 7.6 to 8.8 % above the shortest passing cycle at every
+point searched, because the cycle flop serves an edge whose GCLK comes a
+little before RST_B's return. The datasheet's cycles hold every point's
+figure (5.2 ns at tt, 8.8 ns at ss and 4.0 ns at ff). The project row
+cycle_ready_search is the figure's check against a second method. It
+holds t_ready at ff and -40 C between the shortest passing cycle of the
+search there, 3.2812 ns, and 25 % above it, so a figure off by a factor
+of 2, or one timed on RST_B's fall (2.05 ns after CLK there), fails. The
+tests access-ready-1 and -2 check on a stand-in that the later of the two
+returns is taken in either order and that a reset that returns after the
+next edge prints no figure.
 
 7 Input Setup and Hold
 ======================
@@ -1029,9 +1091,11 @@ sample, with 8 bits checked. Ten samples are what the CI time of
 doc/timetable.rst leaves room for.
 
 The run ``signoff sim signoff/sram64x4.toml split --corner ss --samples
-40 --at temp=125`` on the working tree of this revision outside CI, whose
-first 10 samples are those of the rows, gave the figures below. It took
-21 min 27 s on two cores.
+40 --at temp=125`` outside CI, on the working tree that became commit
+ab92788, gave the figures below. Its first 10 samples are those of the
+rows, and its deck held only the high node of each cell in the operating
+point, which left the access bench's figures unchanged (section 6.7). It
+took 21 min 27 s on two cores.
 
 =====================  ================  ================
 Figure                 Samples 1 to 10   Samples 1 to 40
@@ -1042,7 +1106,8 @@ mean less 3 sigma      38.2 mV           30.3 mV
 lowest least split     67.6 mV (4)       49.3 mV (12)
 samples below 90 mV    3                 17
 wrong DOUT bits        0                 0
-access, mean and worst 4.644 ns, 4.835 ns (all 40)
+access, mean           4.628 ns          4.644 ns
+access, worst          4.746 ns          4.835 ns
 =====================  ================  ================
 
 Every sample read every bit right, so the row split_reads_mismatch holds,
@@ -1090,8 +1155,8 @@ the kit's continuous models, which the sign-off runs simulate, 55.4 mV for
 the 0.42/0.15 um access device and 24.2 mV for the 0.845/0.15 um
 pull-down. A 200-device Monte Carlo gave 59.0 and 26.0 mV. The study ran
 on the run folders of commit 02e0106, whose macro differs from this
-revision only by the RST_B label and whose access deck held both nodes
-of every cell, and took 17.3 min on two cores. Its results are listed
+revision only by the RST_B label and whose access deck does not print
+t_ready_ns, and took 17.3 min on two cores. Its results are listed
 below. The split is the least over the four bits, signed so that a
 positive split reads the right data.
 
@@ -1184,4 +1249,8 @@ The items below are not measured in this revision.
    gate's enable are not built.
 9. No planted fault in column 2's select or data path is run, so the
    pattern's column coverage is shown by the generator's rules and its
-   tests alone.
+   tests alone. On a model of the array in which selecting one column
+   also opens a second column of the same row
+   (maatilekit::pattern::column_faults), the 32 cycles catch 5 of the 12
+   such faults, against 2 for the earlier list. Test pattern-columns-5
+   stays in tests/misses until the list catches all 12.

@@ -15,33 +15,46 @@ with an empty HOME, and each table names its run.
 2 Whole Run
 ===========
 
-The run of ``.ci/run`` on a clean clone of 10459f8, pinned to cores 4 and
-5, printed a CI wall time of 4442 s (74.0 min) and ended with exit
-status 0. Its parts are given below. The sign-off figures are the
-seconds that the sign-off command reports for each check. The build and
-the test suites are taken from the times of the files that they wrote.
+The run of ``.ci/run`` on a clean clone of ab92788, pinned to cores 4 and
+5, printed a CI wall time of 6360 s (106.0 min) and ended with exit status 0. Its
+parts are given below. The sign-off figures are the seconds that the
+sign-off command reports for each check. The build and the test suites
+are taken from the times of the files that they wrote.
 
 =====================================  ===========  ============================
 Part                                   Time (s)     Source
 =====================================  ===========  ============================
-build (make all)                       24           file times
-test suites (tests/all.tcl)            831          file times
-make check-taps                        1            file times
-sign-off drc                           14           sign-off report
-sign-off lvs                           24           sign-off report
-sign-off pex                           24           sign-off report
-sign-off spec (every bench)            2850         sign-off report
-sign-off faults (7 planted faults)     736          sign-off report
-whole run                              4442         CI wall time
+build (make all)                       27           file times
+test suites (tests/all.tcl)            1132         file times
+sign-off drc                           16           sign-off report
+sign-off lvs                           28           sign-off report
+sign-off pex                           28           sign-off report
+sign-off spec (every bench)            4328         sign-off report
+sign-off faults (7 planted faults)     869          sign-off report
+whole run                              6360         CI wall time
 =====================================  ===========  ============================
 
-The sign-off checks overlap, so their seconds add up to 62 s more than the
-3586 s from the sign-off command's start to the end of the run. The run is
-16.0 min inside the 90-minute limit and 14.0 min over the 60-minute
-target. The spec check grew by 1195 s from the run of 8f3d398, because of
-the benches of this revision (section 3). The eight setup and hold
-benches take 1388 processor seconds, the pattern run at ss and -40 C takes
-258 s and the two reset-recovery runs take 100 s.
+The run is 16.0 min over the 90-minute limit, so it does not meet the
+budget. Three causes add up in it:
+
+1. The machine. Benches that did not change ran slower than in the run of
+   10459f8: the slice bench took 820 processor seconds against 477 s, the
+   write-time bench 803 s against 412 s and the decode bench 512 s against
+   394 s. Its decode runs, made while no other simulation ran, took 76 to
+   97 s each against about 66 s.
+2. Other simulations on the machine's other cores. Two cycle searches
+   and the setup and hold checks of the macro datasheet ran on four other
+   cores during the build and the first eight minutes of the test suites,
+   the whole test suite ran on two other cores from the 37th to the 57th
+   minute, and one or two runs of a setup and hold deck ran on other
+   cores from the 78th to the 95th minute.
+3. Holding only the high node of each cell in the operating point, which
+   this commit tried (section 5). It made the setup and hold and recovery
+   benches slower, not faster.
+
+The commit after ab92788 takes back item 3 and lets the planted fault
+alias_address rerun one pattern run in place of three (section 5). Its
+own clean-clone run is not in this table.
 
 The runs before are listed below for comparison. Each was made the same
 way on two cores.
@@ -61,23 +74,16 @@ decba90     2897         the macro with the access bench
                          rows and the pattern run at ss and -40 C
 7bc130a     4273         one bisection and run-deck reader for the searches,
                          with its tests
+02e0106     4686         the timetable's row of 7bc130a
+ab92788     6360         the pattern's new list and judges, the cycle figure,
+                         the split bench with ten mismatch samples, and one
+                         held node per cell
 ==========  ===========  ======================================================
 
 The architecture (section 9) gives 3456 s for another clean-clone run of
-8a56b61 on two cores. The run of 352b267 went 20 s past the 60-minute
-limit that stood then. Other simulations ran on the machine's other cores
-during its test suites, which slowed them, and its planted faults ended
-with alias_address, whose three pattern runs then ran after the others.
-During the run of 10459f8 the access-stage runs of the macro datasheet
-(section 8) ran on cores 0 to 2 for about 2 minutes near the end of the
-test suites and for half a minute of the spec check.
-
-The run of 7bc130a, made the same way while a setup and hold search ran
-on core 3 for its first 7 minutes, took 23 s for the build, 801 s for the test suites, 2682 s for the
-spec check and 766 s for the faults check. Its code differs from that of
-10459f8 only in the searches run outside CI, their tests, and comment
-lines of benches/pattern.sp, so its spec check ran the same decks, and
-its 168 s less shows the spread between two runs of the same benches.
+8a56b61 on two cores. The runs up to 02e0106 were made on another machine
+of the same kind. The run of 352b267 went 20 s past the 60-minute limit
+that stood then.
 
 3 Benches
 =========
@@ -88,47 +94,37 @@ the deck being written to the log's last line, taken from the files' times
 in build/signoff/sram64x4/spec. The span is the time from the first run's
 start to the last run's end. Benches overlap on the two cores, so the
 spans add up to more than the check's time. The processor times add up
-to 5501 s, which is 2751 s on two cores against the check's 2850 s.
+to 8578 s, which is 4289 s on two cores against the check's 4328 s. The
+last column gives the processor time of the run of 10459f8.
 
-=================  =====  =============  ===========  =============================
-Bench              Runs   Processor (s)  Span (s)     Rows
-=================  =====  =============  ===========  =============================
-pattern            4      1010           2478         pattern, deselect and GCLK
-                                                      rows, at each corner and at
-                                                      ss and -40 C
-snm                246    712            1085         read_snm, hold,
-                                                      read_snm_mismatch
-offset             480    634            1672         sa_offset and its stretch
-                                                      and common-mode rows
-slice              16     477            247          slice rows and their
-                                                      mismatch row
-write_time         26     412            222          write-time rows and their
-                                                      mismatch row
-decode             6      394            201          decode rows on the
-                                                      extracted core
-access             6      372            189          access, bitline_split and
-                                                      the macro's project rows
-timing_we_hold     2      259            130          we_hold rows
-timing_we_setup    2      201            104          we_setup rows
-timing_addr_setup  2      183            100          addr_setup rows
-timing_cs_setup    2      181            96           cs_setup rows
-timing_din_setup   2      162            91           din_setup rows
-timing_din_hold    2      155            86           din_hold rows
-timing_cs_hold     2      143            78           cs_hold rows
-timing_addr_hold   2      104            61           addr_hold rows
-recovery           2      100            100          recovery_refused and
-                                                      recovery_served
-wm                 6      2              2            write_margin
-=================  =====  =============  ===========  =============================
+=================  =====  =============  ===========  ==========
+Bench              Runs   Processor (s)  Span (s)     10459f8 (s)
+=================  =====  =============  ===========  ==========
+pattern            4      1257           3412         1010
+slice              16     820            423          477
+write_time         26     803            424          412
+snm                246    766            1261         712
+split              10     764            464          new
+offset             480    746            2231         634
+decode             6      512            257          394
+access             6      451            229          372
+recovery           2      426            426          100
+timing_din_setup   2      386            210          162
+timing_cs_setup    2      351            176          181
+timing_we_hold     2      287            200          259
+timing_din_hold    2      260            152          155
+timing_we_setup    2      221            149          201
+timing_addr_hold   2      199            106          104
+timing_addr_setup  2      169            89           183
+timing_cs_hold     2      159            82           143
+wm                 6      2              2            2
+=================  =====  =============  ===========  ==========
 
-The offset and snm benches run many short samples, so their spans are set
-by the sign-off command's handling of each run rather than by ngspice. The
-pattern bench is the longest single simulation, 34 cycles of the
-extracted macro, from 229 s at tt to 286 s at ff. Its run at ss and
--40 C started last and ran alone on one core for about its last four
-minutes. Each setup and hold bench runs its boundary pair, one run just
-inside the datasheet's figure and one 10 ps outside it, at the input's
-worst point.
+The split bench's ten mismatch samples at ss and 125 C are new. The
+recovery bench took four times its earlier time and the eight setup and
+hold benches together 2032 s against 1388 s, because the decks of this
+commit held one node of each cell (section 5). The split bench's runs
+came last and ended the check.
 
 4 Planted Faults
 ================
@@ -140,24 +136,26 @@ Faults run side by side, so the times add up to more than the check's.
 =====================  ===========  ==========================================
 Fault                  Time (s)     Rows rerun
 =====================  ===========  ==========================================
-alias_address          735          pattern at tt, ss and ff, one after another
-shrink_sa_input        232          sa_offset
-swap_csel              162          slice_errors
-drop_data_precharge    160          slice_errors
-widen_access           18           read_snm
-open_bitline           16           lvs of sram64x4_core
+alias_address          834          pattern at tt, ss and ff, one after another
+swap_csel              313          slice_errors
+drop_data_precharge    276          slice_errors
+shrink_sa_input        251          sa_offset
+widen_access           24           read_snm
+open_bitline           19           lvs of sram64x4_core
 guard_ring_gap         1            make check-guard
 =====================  ===========  ==========================================
 
 The fault alias_address reruns its three pattern runs one after another,
 so it sets the check's time, and the other six end in the other slot
-within its span.
+within its span. From the commit after ab92788 it fails the project row
+pattern_tt, the pattern row at tt alone, and reruns one pattern run.
 
 5 Cuts
 ======
 
 The simulation was cut as follows to hold the run within the limit. No
-row, corner or sample was dropped. Every cut is in the run of section 2.
+row, corner or sample was dropped. Cuts 1 to 7 are in the run of section
+2, and cut 8 comes in the commit after it.
 
 1. The pattern bench runs at each corner's shortest passing cycle plus a
    margin (macro datasheet, section 6.2), not at a common cycle.
@@ -176,8 +174,27 @@ row, corner or sample was dropped. Every cut is in the run of section 2.
 6. The slice bench keeps only the nets that its checks read as well. It
    runs in the spec check and again under the planted faults swap_csel
    and drop_data_precharge.
+7. The mismatch samples of the split at SAE run on the split bench, the
+   access bench without its write, 16.3 ns of transient in place of
+   27.5 ns. Its ten samples took 764 s in the run of section 2, 76 s a
+   sample.
+8. The planted fault alias_address fails the project row pattern_tt,
+   which reads the specification row pattern's run at tt, so the faults
+   check reruns one pattern run for it in place of three. In the run of
+   section 2 its three runs took 834 s.
 
-Two cuts were tried and not taken. A relative tolerance of 3e-3 in the
+Three cuts were tried and not taken. Holding only the high node of each
+cell in the operating point, in place of both, halved the time of each
+operating-point iteration, because ngspice clears a matrix row for each
+held node at each iteration, and an access deck at ss and 125 C cut to
+0.2 ns took 42 s against 30 s outside CI. In the full setup and hold deck
+of CS at ss and -40 C, though, the operating point then took 188 Newton
+iterations in place of 59, and the run took 194 s against 131 s. The
+recovery and setup and hold benches were slower in the run of section 2
+(section 3), and the commit after it holds both nodes again. Adding a
+.nodeset of the free node to the one held node brought the iterations
+back to 60 but took 146 s on the same deck. The two other cuts tried
+before are these. A relative tolerance of 3e-3 in the
 pattern deck took 206 s against 244 s on a run at tt and 27 C, and moved
 the slowest read by +0.26 %, but at ss and -40 C it made the shortest
 passing cycle of the search (9.359 ns) fail, so it changes the bench's

@@ -148,3 +148,56 @@ proc maatilekit::pattern::plan {cycles corners bits words columns} {
 
     return [dict create reads $reads rereads $rereads same $same]
 }
+
+# ------------------------------------------------------------------------------
+# Column selects that open a second column
+# ------------------------------------------------------------------------------
+# For every ordered pair of columns a and b, the list is run on a model of
+# the array in which selecting column a also opens column b of the same
+# row: a write to column a writes that word of column b as well, and a read
+# of column a returns its word only where the word of column b agrees, and
+# nothing sure where they differ. A pair counts as caught where some read
+# returns a sure word that differs from the fault-free one. The result is
+# the list of pairs {a b} that no read catches.
+
+proc maatilekit::pattern::column_faults {cycles columns} {
+    set missed [list]
+    for {set first 0} {$first < $columns} {incr first} {
+        for {set second 0} {$second < $columns} {incr second} {
+            if {$first == $second} {
+                continue
+            }
+            set good   [dict create]
+            set faulty [dict create]
+            set caught 0
+            foreach entry $cycles {
+                lassign $entry operation address data
+                set partner [expr {$address - $address % $columns + $second}]
+                set opened  [expr {$address % $columns == $first}]
+                switch -- $operation {
+                    write {
+                        dict set good $address $data
+                        dict set faulty $address $data
+                        if {$opened} {
+                            dict set faulty $partner $data
+                        }
+                    }
+                    read {
+                        set word [dict get $faulty $address]
+                        if {$opened && (![dict exists $faulty $partner]
+                                        || [dict get $faulty $partner] != $word)} {
+                            continue
+                        }
+                        if {$word != [dict get $good $address]} {
+                            set caught 1
+                        }
+                    }
+                }
+            }
+            if {!$caught} {
+                lappend missed [list $first $second]
+            }
+        }
+    }
+    return $missed
+}

@@ -291,13 +291,7 @@ proc maatilekit::spice::pwl_cycles {steps initial edge} {
 # Initial state of the macro's array and output latch
 # ------------------------------------------------------------------------------
 # memory maps each address to its word. Bit b of address a lives in slice
-# pair b/2, half b%2, at row a/columns and column a%columns. Only the node
-# of each cell that stands high is held, Q for a one and QB for a zero,
-# because ngspice clears a matrix row for every held node at every
-# iteration of the operating point, which cost about 35 s of each run of
-# the extracted macro with both nodes held. The cell's own inverter drives
-# the other node. ngspice rejects a held high level on a missing node, so a
-# cell that has lost its node still fails the run.
+# pair b/2, half b%2, at row a/columns and column a%columns.
 
 proc maatilekit::spice::memory_ic {memory latch rows columns bits} {
     set lines [list]
@@ -307,8 +301,8 @@ proc maatilekit::spice::memory_ic {memory latch rows columns bits} {
             set nodes [list]
             for {set column 0} {$column < $columns} {incr column} {
                 set value [expr {([dict get $memory [expr {$columns * $row + $column}]] >> $index) & 1}]
-                set node [expr {$value ? "q" : "qb"}]
-                lappend nodes "v($cell.$node${row}_$column)=[level 1]"
+                lappend nodes "v($cell.q${row}_$column)=[level $value]" \
+                              "v($cell.qb${row}_$column)=[level [expr {!$value}]]"
             }
             lappend lines ".ic [join $nodes { }]"
         }

@@ -240,7 +240,7 @@ test access-deck-3 {cycle 2 reads word 21 as 0101 and cycle 3 word 42 as 1010} -
 } -result {{* Cycle 2: read address 21, row 5, column 1, expects 0101} 2 21 5 1 0101 {* Cycle 3: read address 42, row 10, column 2, expects 1010} 3 42 10 2 1010}
 
 # Bit b of every word starts at b % 2, word 21 as the complement of the
-# written 0101, and the node of each cell that stands high is held.
+# written 0101, and each pair of storage nodes is set to opposite levels.
 test access-deck-4 {every storage node, the output latch, the cycle flop and its reset are set} -body {
     set handle [open [file join $benches access.sp] r]
     set text [read $handle]
@@ -260,10 +260,8 @@ test access-deck-4 {every storage node, the output latch, the cycle flop and its
         set low  [expr {$bit % 2 ? "0" : "{vdd}"}]
         for {set address 0} {$address < 64} {incr address} {
             set name "[expr {$address >> 2}]_[expr {$address & 3}]"
-            set held [expr {$bit % 2 ? "q" : "qb"}]
-            set free [expr {$bit % 2 ? "qb" : "q"}]
-            if {![dict exists $levels $cell.$held$name] || [dict get $levels $cell.$held$name] ne "{vdd}"
-                    || [dict exists $levels $cell.$free$name]} {
+            if {![dict exists $levels $cell.q$name] || [dict get $levels $cell.q$name] ne $high
+                    || ![dict exists $levels $cell.qb$name] || [dict get $levels $cell.qb$name] ne $low} {
                 incr wrong
             }
         }
@@ -272,7 +270,7 @@ test access-deck-4 {every storage node, the output latch, the cycle flop and its
         }
     }
     list $wrong [dict size $levels] [dict get $levels xdut.active] [dict get $levels xdut.rst_b]
-} -result {0 266 0 0}
+} -result {0 522 0 0}
 
 # ------------------------------------------------------------------------------
 # Clean stand-in

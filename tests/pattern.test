@@ -107,6 +107,35 @@ test pattern-plan-16 {a list in which every read changes DOUT is refused} -body 
 } -returnCodes error -result {no read returns the word that DOUT already holds}
 
 # ------------------------------------------------------------------------------
+# Column selects that open a second column
+# ------------------------------------------------------------------------------
+# Two columns, words 0 and 1 in row 0. The word written second corrupts the
+# first only where its column opens the other.
+
+test pattern-columns-1 {column 1 opening column 0 is caught, and column 0 opening column 1, whose read is unsure, is not} -body {
+    maatilekit::pattern::column_faults {{write 0 0x5} {write 1 0xA} {read 0}} 2
+} -result {{0 1}}
+
+test pattern-columns-2 {a later write to column 0 that opens column 1 is caught, the reverse is not} -body {
+    maatilekit::pattern::column_faults {{write 1 0xA} {write 0 0x5} {read 1}} 2
+} -result {{1 0}}
+
+test pattern-columns-3 {a read of the word written last catches neither fault} -body {
+    maatilekit::pattern::column_faults {{write 1 0xA} {write 0 0x5} {read 0}} 2
+} -result {{0 1} {1 0}}
+
+test pattern-columns-4 {a read of a word never written fails} -body {
+    maatilekit::pattern::column_faults {{write 0 0x5} {read 2}} 2
+} -returnCodes error -match glob -result {*key "2" not known in dictionary*}
+
+# The bench's list is kept to the rules of lib/pattern.tcl, which ask for a
+# neighbour in every address bit but not for every pair of columns. This
+# case stays in tests/misses until the list catches every pair.
+test pattern-columns-5 {the bench's list catches every column select that opens a second column} -body {
+    maatilekit::pattern::column_faults $cycles 4
+} -result {}
+
+# ------------------------------------------------------------------------------
 # Cycle time of each corner
 # ------------------------------------------------------------------------------
 # The committed deck's period line is evaluated at the three supplies, so

@@ -52,17 +52,25 @@ proc maatilekit::weak_cell::joined {text} {
     return $lines
 }
 
+# number, text and words of each joined line whose element starts with
+# the given letter
+proc maatilekit::weak_cell::elements {text letter} {
+    set found  [list]
+    set number 0
+    foreach line [joined $text] {
+        incr number
+        if {[regexp -nocase "^\\s*$letter" $line]} {
+            lappend found $number $line [regexp -all -inline {\S+} $line]
+        }
+    }
+    return $found
+}
+
 # Every X line must be a kit device with four nets and name=value
 # parameters, because the macro netlist is flat.
 proc maatilekit::weak_cell::devices {text} {
     set devices [list]
-    set number  0
-    foreach line [joined $text] {
-        incr number
-        if {![regexp -nocase {^\s*x} $line]} {
-            continue
-        }
-        set tokens [regexp -all -inline {\S+} $line]
+    foreach {number line tokens} [elements $text x] {
         if {[llength $tokens] < 6 || ![regexp {^sky130_fd_pr__\w+$} [lindex $tokens 5]]} {
             error "line $number is not a kit device with four nets: '$line'"
         }
@@ -93,13 +101,7 @@ proc maatilekit::weak_cell::farads {text} {
 
 proc maatilekit::weak_cell::capacitors {text} {
     set capacitors [list]
-    set number 0
-    foreach line [joined $text] {
-        incr number
-        if {![regexp -nocase {^\s*c} $line]} {
-            continue
-        }
-        set tokens [regexp -all -inline {\S+} $line]
+    foreach {number line tokens} [elements $text c] {
         if {[llength $tokens] != 4} {
             error "capacitor line $number is not a name, two nets and a value: '$line'"
         }
@@ -424,30 +426,25 @@ proc maatilekit::weak_cell::values {output names} {
 }
 
 # least and greatest entries of a dict of numbers, key first
-proc maatilekit::weak_cell::least {values} {
+proc maatilekit::weak_cell::extreme {values sign} {
     if {![dict size $values]} {
         error "no values to compare"
     }
     set best ""
     dict for {key value} $values {
-        if {$best eq "" || $value < [lindex $best 1]} {
+        if {$best eq "" || $sign * $value < $sign * [lindex $best 1]} {
             set best [list $key $value]
         }
     }
     return $best
 }
 
+proc maatilekit::weak_cell::least {values} {
+    return [extreme $values 1]
+}
+
 proc maatilekit::weak_cell::greatest {values} {
-    if {![dict size $values]} {
-        error "no values to compare"
-    }
-    set best ""
-    dict for {key value} $values {
-        if {$best eq "" || $value > [lindex $best 1]} {
-            set best [list $key $value]
-        }
-    }
-    return $best
+    return [extreme $values -1]
 }
 
 # A read is right when the bench found no access error in its reads and

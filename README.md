@@ -29,11 +29,11 @@ The folders are listed below.
 | lib/       | Tcl packages maatilekit (sizing reader, ngspice runs, the bisection and run decks of the searches, cycle timing, pattern rules) and maatilekit::layout (Magic drawing, leaf cells, tiler, the control and the macro top) |
 | cells/     | hand-written leaf-cell schematics, the generated sizing files, the bit slice netlists typed out by cells/slice_netlist.tcl, and the array core and macro netlists typed out by cells/core_netlist.tcl with the core's decode check cells/core_check.tcl |
 | sizing/    | bitcell square-law sizing, sense amplifier offset budget, write-driver write-time scripts, the word-line rise calculation, the stage delays of the read access (`make access-stages`), the search for the pattern bench's shortest cycle (sizing/min_cycle.tcl), the search for the edge spacing at the cycle flop's reset return (sizing/recovery_edge.tcl) and the input setup and hold searches (sizing/setup_hold.tcl) |
-| benches/   | ngspice decks, one for each bench; slice.sp, decode.sp, access.sp, pattern.sp, recovery.sp and the timing_*.sp decks are typed out by benches/slice_deck.tcl, benches/decode_deck.tcl, benches/access_deck.tcl, benches/pattern_deck.tcl, benches/recovery_deck.tcl and benches/timing_deck.tcl |
+| benches/   | ngspice decks, one for each bench; slice.sp, decode.sp, access.sp, split.sp, pattern.sp, recovery.sp and the timing_*.sp decks are typed out by benches/slice_deck.tcl, benches/decode_deck.tcl, benches/access_deck.tcl (access.sp, and split.sp with `--split 1`), benches/pattern_deck.tcl, benches/recovery_deck.tcl and benches/timing_deck.tcl |
 | checks/    | the project's own layout checks: guard rings of the sense amplifier (`make check-guard`) and the supplies of the tap strip (`make check-taps`) |
 | signoff/   | sign-off configuration, the locked limits and the pending list    |
 | tests/     | tcltest suites, with cases/, fixtures/ and faults/                 |
-| doc/       | sizing note, design review table, datasheets and study scripts (doc/studies/) |
+| doc/       | sizing note, design review table, datasheets, the CI timetable, and study scripts with their outputs (doc/studies/) |
 
 The layout procedures are split from the ngspice helpers into two packages,
 because the first runs only inside Magic while the tests and the sizing script
