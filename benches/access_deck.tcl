@@ -397,10 +397,10 @@ if {$split} {
 # Return of the cycle flop's reset
 # ------------------------------------------------------------------------------
 # RST_B, labelled in the macro's top cell, falls when the reset chain ends
-# a cycle and rises when the chain has cleared, and the cycle flop takes
-# the next edge only after that. Its latest return from CLK over every
-# cycle but the last, whose reset may return after the run, is the
-# earliest next edge that the macro can serve, less the flop's recovery.
+# a cycle and rises when the chain has cleared. Its latest return from CLK
+# over every cycle but the last, whose reset may return after the run, is a
+# time after which the next edge is always served. The cycle flop also
+# serves an edge whose GCLK comes a little before that return.
 # A cycle counts only where RST_B stands high at both its edges and low in
 # between, so that no crossing is looked for that is not there.
 

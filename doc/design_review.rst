@@ -23,7 +23,8 @@ come from a second reading of the control as built, made the same way.
 M12, M13 and P3 were found in building the pattern bench and searching
 the shortest cycle on the extracted macro. M-A is the finding of the
 review of the macro that joins M8, M9 and M12, and M-B to M-E are the
-other findings of that review. M14 comes from building its
+other findings of that review. M-F was found by applying the input timing
+figures together on the extracted macro. M14 comes from building its
 fix, and the rows from M15 on from one reviewer's reading of the control
 that the fix gave, made with ngspice probes of the macro schematic and
 the stand-in core.
@@ -695,6 +696,13 @@ the stand-in core.
        and not taken, because it slowed the setup and hold benches. No
        row, corner or sample was dropped.
      - The timetable (doc/timetable.rst), which names this landing's run.
+   * - M-F
+     - At ss and -40 C, the input timing figures fail together. CS's
+       window serves a deselected edge, and ADDR, DIN and WE changing just
+       after their holds write wrong data.
+     - medium
+     - Datasheet sections 3.4 and 7.1 state it.
+     - None.
    * - P3
      - A bench that sets initial conditions or reads nets inside the
        macro cannot run when a planted fault changes the layout, because

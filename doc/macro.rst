@@ -194,7 +194,8 @@ The rules below hold for the user of the macro.
 1. Only the rising CLK edge counts. CS is sampled while CLK is low, and an
    edge with CS low starts nothing.
 2. CS, ADDR, DIN and WE must meet the setup and hold of section 7 at every
-   rising edge with CS high, and CS at every rising edge.
+   rising edge with CS high, and CS at every rising edge. Section 7.1
+   gives where these figures fail together.
 3. Edges must keep at least the cycle of section 6.2 apart. The access
    bench uses 10 ns at every point.
 4. At power-up the cycle flop may come up high and run one cycle on
@@ -872,7 +873,13 @@ ADDR, DIN and WE meet registers clocked by GCLK, which follows CLK by the
 gate's delay (section 5.4), so their hold is about that delay and their
 setup close to zero. The benches change ADDR, DIN, WE and CS 0.5 ns before
 each edge and hold them until 0.5 ns before the next, inside every figure
-of the table.
+of the table. Each figure was searched with only the input under test near
+the edge and the other side of its own window relaxed, and the figures do
+not hold together at ss and -40 C. There a deselected edge whose CS is low
+only a little longer than from its setup to its hold is served and writes,
+and ADDR, DIN and WE that all change a little after their holds store wrong
+data, because inputs that switch while GCLK rises delay it. Only the bench
+timing above has been shown to hold with every input at once.
 
 7.2 Benches and search
 ----------------------

@@ -52,9 +52,15 @@ budget. Three causes add up in it:
    this commit tried (section 5). It made the setup and hold and recovery
    benches slower, not faster.
 
-The commit after ab92788 takes back item 3 and lets the planted fault
-alias_address rerun one pattern run in place of three (section 5). Its
-own clean-clone run is not in this table.
+The commit after it, cb33209, takes back item 3 and lets the planted
+fault alias_address rerun one pattern run in place of three (section 5).
+Its run, made the same way with no other simulation on the machine,
+printed a CI wall time of 5578 s (93.0 min) and ended with exit status 0.
+That is 3.0 min over the 90-minute limit. Its build took 33 s and its test
+suites 1190 s, and the sign-off command reported 3819 s for the spec
+check and 533 s for the faults check. The project's CI recorded 2045 s
+for the landing of cb33209, on a machine whose speed and load are not
+known here.
 
 The runs before are listed below for comparison. Each was made the same
 way on two cores.
@@ -78,6 +84,8 @@ decba90     2897         the macro with the access bench
 ab92788     6360         the pattern's new list and judges, the cycle figure,
                          the split bench with ten mismatch samples, and one
                          held node per cell
+cb33209     5578         both nodes of each cell held again, alias_address
+                         on pattern_tt alone
 ==========  ===========  ======================================================
 
 The architecture (section 9) gives 3456 s for another clean-clone run of
